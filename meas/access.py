@@ -1,0 +1,228 @@
+"""Read access of the whole macro, CLK edge to the last 50% crossing of Q, and the timing chain's margins.
+
+    python3 -m meas.access FILE --vdd V --reads READS
+
+FILE is a transient wrdata file with columns time, clk, q0..q3 and, optionally, wl (the selected
+wordlines' OR, or one wordline, e.g. v(xmac.xcore.wl5)), lat and pchb. READS lists one read a line:
+``<time of the CLK rising edge in ns> <expected word, 4 binary digits, q3 first>``; '#' starts a
+comment.
+
+For each read:
+- edge: the first 50% rising crossing of CLK at or after (listed time - 0.5 ns); it must lie within
+  0.5 ns of the listed time, or the reads file and the bench disagree and the script fails;
+- the read's window runs from the edge to the earlier of edge + 8 ns and the next CLK rising edge;
+- for each bit, the last 50% crossing of q in the window; access = crossing - edge; a bit with no
+  crossing did not move and has no access time;
+- the bit's level is sampled 0.1 ns before the window's end (just before the next rising edge, or
+  edge + 7.9 ns) and must equal the expected bit; a level between 20% and 80% of vdd is no logic
+  level and counts as a wrong bit.
+
+Prints read_errors (wrong bits), access_ns (the worst access over all bits of all reads that moved)
+and reads (the count). access_ns is printed as 'failed' when any bit is wrong, or when no read moved
+any bit (then there is no access to measure); both still exit 0.
+
+Chain margins over all cycles, where the columns exist (a cycle runs from one CLK rising edge to
+the next; the first 50% rise of WL, LAT and the first 50% fall of each after its rise, and the
+first 50% fall of PCHB, within the cycle; only cycles in which WL rises count, and for LAT only those
+in which LAT rises too):
+- lat_after_wl_ns = min(LAT rise - WL rise)
+- lat_fall_before_wl_ns = min(WL fall - LAT fall)
+- wl_fall_before_pchb_ns = min(PCHB fall - WL fall)
+A complete cycle in which WL or LAT rose and did not fall (or PCHB did not fall) prints the margin
+as 'failed' with the reason on stderr; the last cycle, cut off by the end of the data, is skipped.
+"""
+
+import argparse
+import re
+
+from meas.wrdata import MeasError, check_increasing, crossings, emit, note, read, run, value_at
+
+PROG = "meas.access"
+NS = 1e-9
+EDGE_SLACK = 0.5 * NS      # the listed edge time may be this early or late
+WINDOW = 8.0 * NS          # one cycle at 125 MHz
+SAMPLE_BEFORE = 0.1 * NS   # the level is sampled this long before the window's end
+BITS = 4
+
+
+def read_reads(path):
+    """[(time_s, [q0, q1, q2, q3] expected)] from a reads file."""
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise MeasError("%s: %s" % (path, exc.strerror or exc))
+    reads = []
+    for lineno, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        m = re.fullmatch(r"([-+0-9.eE]+)\s+([01]{%d})" % BITS, text)
+        if not m:
+            raise MeasError("%s:%d: expected '<time in ns> <%d binary digits>', got: %s"
+                            % (path, lineno, BITS, text[:80]))
+        try:
+            t = float(m.group(1)) * NS
+        except ValueError:
+            raise MeasError("%s:%d: unparsed time: %s" % (path, lineno, m.group(1)))
+        word = m.group(2)
+        reads.append((t, [int(c) for c in reversed(word)]))   # word is q3 first
+    if not reads:
+        raise MeasError("%s: no reads listed" % path)
+    return reads
+
+
+def cycle_events(t, clk_edges, sig, level):
+    """Per cycle (from each CLK rising edge): (start, end, complete, rise, fall-after-rise) of sig.
+    rise or fall is None when it does not happen in the cycle."""
+    rt, _ = crossings(t, sig, level, "rise")
+    ft, _ = crossings(t, sig, level, "fall")
+    out = []
+    for k, start in enumerate(clk_edges):
+        complete = k + 1 < len(clk_edges)
+        end = clk_edges[k + 1] if complete else t[-1]
+        r = rt[(rt >= start) & (rt < end)]
+        rise = float(r[0]) if len(r) else None
+        fall = None
+        if rise is not None:
+            f = ft[(ft >= rise) & (ft < end)]
+            fall = float(f[0]) if len(f) else None
+        out.append((start, end, complete, rise, fall))
+    return out
+
+
+def first_fall(t, sig, level, start, end):
+    ft, _ = crossings(t, sig, level, "fall")
+    f = ft[(ft >= start) & (ft < end)]
+    return float(f[0]) if len(f) else None
+
+
+def margin(values, problems, name):
+    """Print min(values) in ns, or 'failed' with the reasons."""
+    if problems:
+        for p in problems:
+            note(PROG, "%s: %s" % (name, p))
+        emit(name, None)
+    elif not values:
+        note(PROG, "%s: no cycle had the edges it needs" % name)
+        emit(name, None)
+    else:
+        emit(name, min(values) / NS)
+
+
+def chain_margins(tab, t, clk_edges, half):
+    wl_name = tab.name_of("wl", r"wl\d*")
+    if wl_name is None:
+        return
+    wl = tab.col("wl", r"wl\d*")
+    wl_ev = cycle_events(t, clk_edges, wl, half)
+    if tab.has("lat"):
+        lat = tab.col("lat")
+        lat_ev = cycle_events(t, clk_edges, lat, half)
+        after, after_bad, fall, fall_bad = [], [], [], []
+        for (s, e, complete, wr, wf), (_, _, _, lr, lf) in zip(wl_ev, lat_ev):
+            if wr is None or lr is None:
+                continue
+            after.append(lr - wr)
+            if wf is None or lf is None:
+                if complete:
+                    fall_bad.append("cycle at %.3f ns: %s rose and did not fall before the next CLK edge"
+                                    % (s / NS, "WL" if wf is None else "LAT"))
+                continue
+            fall.append(wf - lf)
+        margin(after, after_bad, "lat_after_wl_ns")
+        margin(fall, fall_bad, "lat_fall_before_wl_ns")
+    if tab.has("pchb"):
+        pchb = tab.col("pchb")
+        vals, bad = [], []
+        for s, e, complete, wr, wf in wl_ev:
+            if wr is None:
+                continue
+            if wf is None:
+                if complete:
+                    bad.append("cycle at %.3f ns: WL rose and did not fall before the next CLK edge" % (s / NS))
+                continue
+            pf = first_fall(t, pchb, half, s, e)
+            if pf is None:
+                if complete:
+                    bad.append("cycle at %.3f ns: PCHB did not fall before the next CLK edge" % (s / NS))
+                continue
+            vals.append(pf - wf)
+        margin(vals, bad, "wl_fall_before_pchb_ns")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m meas.access", description=__doc__.split("\n")[0])
+    ap.add_argument("file", help="wrdata file: time clk q0..q3 [wl lat pchb]")
+    ap.add_argument("--vdd", type=float, required=True, help="supply in volts; 50%% is vdd/2")
+    ap.add_argument("--reads", required=True, help="reads file: '<edge ns> <q3..q0>' a line")
+    args = ap.parse_args(argv)
+    if not args.vdd > 0:
+        raise MeasError("--vdd must be positive")
+    half = args.vdd / 2
+    reads = read_reads(args.reads)
+    tab = read(args.file, min_rows=3)
+    t = tab.data[:, 0]
+    if tab.keys[0] != "time":
+        raise MeasError("%s: first column is '%s', not time" % (args.file, tab.names[0]))
+    check_increasing(t, "%s: time" % args.file)
+    clk = tab.col("clk")
+    qs = [tab.col("q%d" % i) for i in range(BITS)]
+    clk_edges, _ = crossings(t, clk, half, "rise")
+    if not len(clk_edges):
+        raise MeasError("CLK never rises through vdd/2 = %.3f V" % half)
+
+    errors = 0
+    worst = None
+    used = set()
+    for tl, expect in reads:
+        after = clk_edges[clk_edges >= tl - EDGE_SLACK]
+        if not len(after) or after[0] > tl + EDGE_SLACK:
+            raise MeasError("no CLK rising edge within 0.5 ns of the read listed at %.3f ns" % (tl / NS))
+        edge = float(after[0])
+        if edge in used:
+            raise MeasError("two reads listed at the CLK edge at %.3f ns" % (edge / NS))
+        used.add(edge)
+        end = edge + WINDOW
+        if len(after) > 1 and after[1] < end:
+            end = float(after[1])
+        ts = end - SAMPLE_BEFORE
+        if t[-1] < ts:
+            raise MeasError("data end at %.3f ns, before the read at %.3f ns is sampled (%.3f ns)"
+                            % (t[-1] / NS, edge / NS, ts / NS))
+        got, acc = [], []
+        for i, q in enumerate(qs):
+            ct, _ = crossings(t, q, half)
+            ct = ct[(ct >= edge) & (ct < end)]
+            acc.append(float(ct[-1] - edge) if len(ct) else None)
+            v = value_at(t, q, ts)
+            bit = 1 if v > half else 0
+            ok = bit == expect[i] and not (0.2 * args.vdd < v < 0.8 * args.vdd)
+            if not ok:
+                errors += 1
+                note(PROG, "read at %.3f ns: q%d = %.3f V at %.3f ns, expected %d"
+                     % (edge / NS, i, v, ts / NS, expect[i]))
+            got.append(bit)
+            if acc[-1] is not None and (worst is None or acc[-1] > worst[0]):
+                worst = (acc[-1], edge, i)
+        moved = ["q%d %.4f" % (i, a / NS) for i, a in enumerate(acc) if a is not None]
+        note(PROG, "read at %.3f ns: expected %s, read %s; access (ns): %s"
+             % (edge / NS, "".join(str(b) for b in reversed(expect)),
+                "".join(str(b) for b in reversed(got)), ", ".join(moved) if moved else "no bit moved"))
+
+    print("read_errors = %d" % errors)
+    if errors:
+        emit("access_ns", None)
+    elif worst is None:
+        note(PROG, "access_ns: no listed read moved any bit, so there is no access to measure")
+        emit("access_ns", None)
+    else:
+        note(PROG, "worst access: q%d of the read at %.3f ns" % (worst[2], worst[1] / NS))
+        emit("access_ns", worst[0] / NS)
+    print("reads = %d" % len(reads))
+    chain_margins(tab, t, clk_edges, half)
+    return 0
+
+
+if __name__ == "__main__":
+    run(PROG, main)

@@ -1,0 +1,137 @@
+"""Read static noise margin of the bitcell from its butterfly curves.
+
+    python3 -m meas.snm FILE
+
+FILE is a DC wrdata file with columns vin, qa and qb (with or without v(); other columns, such as
+ngspice's v-sweep, are ignored): qa = f1(vin) is half-cell 1's output with vin on its input, and
+qb = f2(vin) is half-cell 2's output with the same vin on its input, both halves with their
+wordline on and their bitlines at the read level. The butterfly is curve 1, (x, y) = (vin, f1(vin)),
+and curve 2, (x, y) = (f2(vin), vin).
+
+Method (the 45-degree rotation of Seevinck, List and Lohstroh, "Static-noise margin analysis of MOS
+SRAM cells", 1987, done exactly on the piecewise-linear data): every line of slope +1, y = x + c,
+meets each decreasing curve exactly once, curve 1 at x1(c) and curve 2 at x2(c). The square with
+one corner on each curve and its diagonal on that line has side D(c) = x1(c) - x2(c), and it lies
+between the curves because both curves decrease. So the largest square in a lobe is the largest
+|D| over the lines that cross that lobe. D is piecewise linear in c with its breaks where the line
+passes a sample of either curve, so its maximum is taken exactly over those breaks.
+
+Lobes: D > 0 in the upper-left lobe (lobe 1: qa high, vin low) and D < 0 in the lower-right lobe
+(lobe 2: qb high). A bistable cell's curves cross three times: the metastable crossing, where D
+goes from negative (below) to positive (above) as c rises, splits the lobes, and
+snm_lobe1 = max D above it, snm_lobe2 = max(-D) below it, each positive. Each lobe must be closed by
+its stable crossing within the sweep, or the script fails.
+A cell with one stable state has no metastable crossing: the split is then the diagonal y = x
+(c = 0, where a matched cell's metastable point lies), and the lobe that has vanished gets
+max D (or max -D) on its side, which is zero or negative: the size of the square gap that a noise
+voltage would first have to close. It is printed as measured, not as a failure.
+
+Prints read_snm_mv (the smaller lobe), snm_lobe1_mv and snm_lobe2_mv.
+Fails when a column is missing, the data are garbled, non-finite or fewer than 10 rows, vin is not
+strictly monotonic, a curve is not decreasing overall (it must fall by at least half the swept
+range, and never rise by more than 1% of it), a curve rises faster than vin anywhere (the line of
+slope +1 would meet it twice), the curves do not cross, or they cross more than three times.
+"""
+
+import argparse
+
+import numpy as np
+
+from meas.wrdata import MeasError, emit, read, run
+
+PROG = "meas.snm"
+EPS = 1e-6          # V: |D| at or below this counts as a crossing of the curves
+MIN_ROWS = 10
+RISE_TOL = 0.01     # a curve may rise by this share of the swept range (numerical ripple)
+MIN_DROP = 0.5      # and must fall by at least this share of it
+
+
+def check_decreasing(vin, q, name):
+    span = vin[-1] - vin[0]
+    drop = q[0] - q[-1]
+    if drop < MIN_DROP * span:
+        raise MeasError("%s does not fall over the sweep (%.4f V to %.4f V): not an inverting half-cell"
+                        % (name, q[0], q[-1]))
+    rise = np.max(q - np.minimum.accumulate(q))
+    if rise > RISE_TOL * span:
+        i = int(np.argmax(q - np.minimum.accumulate(q)))
+        raise MeasError("%s is not monotonic decreasing: it rises by %.1f mV up to vin = %.4f V"
+                        % (name, rise * 1e3, vin[i]))
+
+
+def lobes(vin, qa, qb):
+    """(lobe1, lobe2) in volts, by the rotated-axes method described in the module docstring."""
+    g1 = qa - vin            # curve 1: c = y - x at each sample; must fall strictly with vin
+    h2 = vin - qb            # curve 2: c = y - x = vin - f2(vin); must rise strictly with vin
+    if np.any(np.diff(g1) >= 0):
+        i = int(np.argmax(np.diff(g1) >= 0))
+        raise MeasError("qa rises faster than vin near vin = %.4f V: not a butterfly curve" % vin[i])
+    if np.any(np.diff(h2) <= 0):
+        i = int(np.argmax(np.diff(h2) <= 0))
+        raise MeasError("qb rises faster than vin near vin = %.4f V: not a butterfly curve" % vin[i])
+    lo = max(g1.min(), h2.min())
+    hi = min(g1.max(), h2.max())
+    if not lo < hi:
+        raise MeasError("the two curves share no diagonal: not a butterfly")
+    cs = np.concatenate([g1, h2, [lo, hi, 0.0]])
+    cs = np.unique(cs[(cs >= lo) & (cs <= hi)])
+    x1 = np.interp(cs, g1[::-1], vin[::-1])
+    y2 = np.interp(cs, h2, vin)
+    x2 = y2 - cs
+    d = x1 - x2
+
+    sign = np.where(d > EPS, 1, np.where(d < -EPS, -1, 0))
+    nz = np.nonzero(sign)[0]
+    if len(nz) == 0:
+        raise MeasError("the two curves coincide: no lobes")
+    meta = []
+    for a, b in zip(nz[:-1], nz[1:]):
+        if sign[a] < 0 < sign[b]:
+            # zero of D between cs[a] and cs[b] by linear interpolation
+            meta.append(cs[a] + (0 - d[a]) * (cs[b] - cs[a]) / (d[b] - d[a]))
+    if len(meta) > 1:
+        raise MeasError("the curves cross %d times: not a butterfly of two lobes" % (2 * len(meta) + 1))
+    if len(meta) == 1:
+        cm = meta[0]
+        above, below = cs >= cm, cs <= cm
+        if not np.any(d[cs > cm] <= EPS):
+            raise MeasError("lobe 1 (qa high) is not closed within the sweep: extend vin to the rails")
+        if not np.any(d[cs < cm] >= -EPS):
+            raise MeasError("lobe 2 (qb high) is not closed within the sweep: extend vin to the rails")
+    else:
+        if np.all(sign > 0) or np.all(sign < 0):
+            raise MeasError("the curves do not cross within the sweep")
+        if not lo <= 0.0 <= hi:
+            raise MeasError("the diagonal y = x misses the curves' common range")
+        above, below = cs >= 0.0, cs <= 0.0
+    # D is linear between the breaks, so the extremes on each side lie on the grid; the split point
+    # itself is a zero of D (or c = 0, which is on the grid), where both sides meet
+    lobe1 = float(np.max(d[above])) if np.any(above) else None
+    lobe2 = float(np.max(-d[below])) if np.any(below) else None
+    if lobe1 is None or lobe2 is None:
+        raise MeasError("a lobe has no points: not a butterfly")
+    return lobe1, lobe2
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m meas.snm", description=__doc__.split("\n")[0])
+    ap.add_argument("file", help="DC wrdata file with columns vin, qa, qb")
+    args = ap.parse_args(argv)
+    tab = read(args.file, min_rows=MIN_ROWS)
+    vin, qa, qb = tab.col("vin"), tab.col("qa"), tab.col("qb")
+    step = np.diff(vin)
+    if np.all(step < 0):
+        vin, qa, qb = vin[::-1], qa[::-1], qb[::-1]
+    elif not np.all(step > 0):
+        raise MeasError("%s: vin is not strictly monotonic" % args.file)
+    check_decreasing(vin, qa, "qa")
+    check_decreasing(vin, qb, "qb")
+    l1, l2 = lobes(vin, qa, qb)
+    emit("read_snm_mv", min(l1, l2) * 1e3, "%.2f")
+    emit("snm_lobe1_mv", l1 * 1e3, "%.2f")
+    emit("snm_lobe2_mv", l2 * 1e3, "%.2f")
+    return 0
+
+
+if __name__ == "__main__":
+    run(PROG, main)
