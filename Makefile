@@ -8,7 +8,27 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: ctrl clean pdk_root
+.PHONY: all ctrl decks typical test check clean pdk_root
+
+# Everything that the benches need, from source.
+all: ctrl decks
+
+# The whole-macro decks, written again by their committed generator (tests/test_decks.py checks that
+# the committed decks are what it writes).
+decks:
+	$(PYTHON) benches/make_decks.py
+
+# The macro at the typical corner: writes two words and reads them eight times; prints the access
+# time, the wrong bits read and the timing chain's margins.
+typical: all
+	signoff sim signoff/altsen.toml access --corner tt
+
+# Every test: the known-answer tests, then the whole sign-off run (its last line is the verdict).
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	signoff run signoff/altsen.toml
 
 # Controller: Yosys on the typical Liberty, then the gate netlist as one SPICE subcircuit on the
 # kit's transistor-level cells.

@@ -163,12 +163,23 @@ def word_cells(word):
     return [(r, 4 * i + c) for i in range(4)]
 
 
+# Whole-macro solver settings (review R6). On the first 30 ns of the access deck at tt (schematic,
+# hand runs in a scratch folder), reltol=1e-4 with the 20 ps step cap took 192 s; reltol=1e-3, a
+# 0.2 ns cap and the KLU solver took 75 s, and moved the read's Q crossing by 3 ps. The initial
+# operating point, with every cell set by .ic, takes about 30 s of that at tt.
+SOLVER = ".options method=gear reltol=1e-3 klu"
+
+
+def tran(end):
+    return ".tran 20p %.4gn 0 0.2n" % end
+
+
 def options(stim, saves):
     return [
         "",
-        ".options method=gear reltol=1e-4",
+        SOLVER,
         ".save " + " ".join(saves),
-        ".tran 20p %.4gn" % stim.end(),
+        tran(stim.end()),
     ]
 
 
@@ -292,9 +303,9 @@ def leakage_deck():
     lines += ["", "* cells start in the checkerboard"] + initial_cells(lambda r, c: (r + c) % 2)
     lines += [
         "",
-        ".options method=gear reltol=1e-4",
+        SOLVER,
         ".save i(vddc) i(vdda)",
-        ".tran 20p %.4gn" % end,
+        tran(end),
         ".meas tran ictl avg i(vddc) from=%.4gn to=%.4gn" % (end - 20, end),
         ".meas tran iarr avg i(vdda) from=%.4gn to=%.4gn" % (end - 20, end),
         ".meas tran ctrl_leak_ua param='-ictl * 1e6'",
