@@ -1,0 +1,84 @@
+sa_offset: input-referred current offset of one group's sensing path (Altsen sense_offset)
+* The whole sensing path of one group under mismatch: 4 columns of array.sp, the colgroup level
+* (precharge x4, colmux4 with column 0 selected, csa, restore with LAT high, wire estimates), the
+* write driver off on DL/DLB, Q into one sg13g2_dfrbp_1 D input and 20 fF. Read state held: PCHB
+* high, CLMPB low, CS0 high, SE high, LAT high.
+* (a) every wordline low; a .dc sweep of a test current sink on BLB0 (positive sinks from BLB0, as a
+*     cell reading 1 does) from -50 uA to 50 uA; offset_sweep.txt holds the current and q.
+* (b) then row 0 of column 0 opens (its cell holds a 1), the test current is 0, and a settled
+*     transient reads that real cell's read current through its column's own VSS source (the other
+*     15 cells of the column leak a few nA into it); offset_icell.txt holds it, positive, last.
+* The post script meas.offset finds where q crosses vdd/2.
+.include spice/bitcell.sp
+.include spice/array.sp
+.include spice/precharge.sp
+.include spice/colmux4.sp
+.include spice/csa.sp
+.include spice/restore.sp
+.include spice/colgroup.sp
+.include spice/wdrv.sp
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+* column 0's cells on their own 0 V source: the read current of its open cell flows through it
+VSSC0 VSSC0 0 0
+* bench drivers and loads on a supply of their own
+VDDL VDDL 0 {vdd}
+
+XC0 BL0 BLB0 WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSSC0 column
+XC1 BL1 BLB1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
+XC2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
+XC3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
+XG BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
++ SE LAT DL DLB Q VDD VSS colgroup
+XW DL DLB VSS VSS VSS wdrv
+XFF FFQ FFQN VSS Q VDDL VDDL VSS sg13g2_dfrbp_1
+CWQ Q VSS 20f
+
+* read state through kit buffers (static here)
+VHI PHI 0 {vdd}
+VLO PLO 0 0
+XB1 PCHB PHI VDDL VSS sg13g2_buf_2
+XB2 CLMPB PLO VDDL VSS sg13g2_buf_2
+XB3 CS0 PHI VDDL VSS sg13g2_buf_2
+XB4 CSB0 PLO VDDL VSS sg13g2_buf_2
+XB5 CS1 PLO VDDL VSS sg13g2_buf_2
+XB6 CS2 PLO VDDL VSS sg13g2_buf_2
+XB7 CS3 PLO VDDL VSS sg13g2_buf_2
+XB8 CSB1 PHI VDDL VSS sg13g2_buf_2
+XB9 CSB2 PHI VDDL VSS sg13g2_buf_2
+XB10 CSB3 PHI VDDL VSS sg13g2_buf_2
+XB11 SE PHI VDDL VSS sg13g2_buf_2
+XB12 LAT PHI VDDL VSS sg13g2_buf_2
+* row 0 of column 0: low for (a), opened for (b)
+VWL0 PWL0 0 0
+XB13 WL0 PWL0 VDDL VSS sg13g2_buf_2
+
+* test current sink on BLB0
+ITEST BLB0 0 0
+
+* the cell that (b) reads holds a 1; the others of column 0 hold a checkerboard (none left
+* metastable to draw current through the same source)
+.ic v(xc0.x0.q)={vdd} v(xc0.x0.qb)=0 v(xc0.x1.q)={vdd} v(xc0.x1.qb)=0 v(xc0.x2.q)=0 v(xc0.x2.qb)={vdd} v(xc0.x3.q)={vdd} v(xc0.x3.qb)=0
+.ic v(xc0.x4.q)=0 v(xc0.x4.qb)={vdd} v(xc0.x5.q)={vdd} v(xc0.x5.qb)=0 v(xc0.x6.q)=0 v(xc0.x6.qb)={vdd} v(xc0.x7.q)={vdd} v(xc0.x7.qb)=0
+.ic v(xc0.x8.q)=0 v(xc0.x8.qb)={vdd} v(xc0.x9.q)={vdd} v(xc0.x9.qb)=0 v(xc0.x10.q)=0 v(xc0.x10.qb)={vdd} v(xc0.x11.q)={vdd} v(xc0.x11.qb)=0
+.ic v(xc0.x12.q)=0 v(xc0.x12.qb)={vdd} v(xc0.x13.q)={vdd} v(xc0.x13.qb)=0 v(xc0.x14.q)=0 v(xc0.x14.qb)={vdd} v(xc0.x15.q)={vdd} v(xc0.x15.qb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(q) v(vdd) vssc0#branch
+* (a)
+dc ITEST -50u 50u 0.1u
+wrdata offset_sweep.txt v(q)
+* (b)
+alter ITEST dc = 0
+let vddv = v(vdd)[0]
+alter VWL0 dc = vddv
+tran 10p 3n
+let icell = vssc0#branch
+wrdata offset_icell.txt icell
+let icell_end = icell[length(icell)-1]
+echo "sa_offset: cell read current $&icell_end A"
+.endc
+.end

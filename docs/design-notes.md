@@ -59,3 +59,200 @@ wide (at fs, 105 C, BL at 1.049 V and 1.080 V when vin = vdd) the same three han
 and 255.6 mV (tt), 189.9 and 189.2 mV (fs, 105 C), 226.7 and 226.2 mV (fs, -40 C): the margin hardly
 depends on the clamp. A direct search for the largest square on the tt, 1.2 V and both fs runs'
 curves gave the same lobes as meas.snm to 0.01 mV.
+
+## Controller
+
+`rtl/altsen_ctrl.sv`, built by `make ctrl`: `flow/synth.tcl` (Yosys, read_slang; the kit cells that
+the RTL instantiates by name are read from the typical Liberty as blackboxes and kept; abc maps
+only the decoders; hilomap for constants) writes `build/ctrl/altsen_ctrl.v`, and
+`flow/ctrl_spice.py` writes it as `.subckt altsen_ctrl` in `build/ctrl/altsen_ctrl.sp`, each
+instance in the port order of the kit's own `.subckt` line. As built from the current RTL: 117
+cells, 608 transistors (the generator's count over the kit's subcircuit bodies). The generator
+stops with a non-zero exit on a cell not in the kit, a cell port unconnected or unknown, a constant
+on a pin, an assign joining two ports, a port or net with nothing on it (or a net with one pin), or
+text it can't parse; `tests/test_ctrl_spice.py` runs it on `tests/cases/ctrl_tiny.v`.
+
+The chain (all named cells with keep; c0 is the CLK pin itself):
+- dA = CLK through `sg13g2_dlygate4sd1_1`, the shortest delay cell; wlen = dA through `buf_8` (16
+  wordline gates) and `buf_4` (SE, WD, WDB). dA lets LAT fall before WL, and lets the unselected CS
+  close and PCHB rise before WL and WD rise.
+- dC = dA through `sg13g2_dlygate4sd3_1`: act = CLK | dC, as two `nor2_2` (one for the 11 latch
+  gates, one for the column gates and `inv_2` to act). PCHB falls and the latches open dC after
+  CLK falls, well after WL, SE, WD. dC in series after dA keeps dA < dC at every corner.
+- dB = dC through `sg13g2_dlygate4sd2_1`; LAT = `nand3_1`(CLK, dB, !WEl) into `inv_2`, CLK on the
+  fastest input, so LAT falls first.
+- Drivers for the estimated loads: WL `nand2_1` + `inv_4`; CS `inv_4` and CSB `buf_4` from one
+  `nor2_2`(actn, dec); PCHB `buf_8`; CLMPB `nand2_2` + `inv_8`; SE `nand2_1` + `inv_4`; WD/WDB
+  `nand3_1` + `inv_2`. Input latches: 11 `sg13g2_dlhq_1`, transparent while act is low.
+
+Margins in ns from `benches/ctrl_chain.sp` (one write, then one read; 50% crossings; CLK is the
+macro's pin after the bench's `buf_8`), run by hand with ngspice 45 on the schematic: the generated
+netlist on the kit cells' transistors, output loads the architecture's estimates, no wire inside
+the controller. tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 105 C; sf_hot 1.08 V 105 C;
+fs_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold 1.32 V -40 C.
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss_hot | ff_cold |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| wl_rise_ns (CLK to WL, read) | 0.373 | 0.593 | 0.273 | 0.469 | 0.477 | 0.588 | 0.251 |
+| lat_after_wl_ns | 0.510 | 0.667 | 0.442 | 0.673 | 0.562 | 0.793 | 0.347 |
+| lat_fall_before_wl_ns | 0.259 | 0.413 | 0.187 | 0.321 | 0.333 | 0.407 | 0.173 |
+| wl_fall_before_pchb_ns (read) | 0.531 | 0.734 | 0.443 | 0.689 | 0.615 | 0.828 | 0.358 |
+| wl_fall_before_pchb_w_ns (write) | 0.534 | 0.740 | 0.446 | 0.694 | 0.620 | 0.834 | 0.361 |
+| wd_fall_before_pchb_ns | 0.554 | 0.769 | 0.460 | 0.716 | 0.644 | 0.862 | 0.374 |
+| se_fall_before_pchb_ns | 0.507 | 0.698 | 0.425 | 0.657 | 0.587 | 0.790 | 0.342 |
+| wl_fall_before_open_ns (WL fall to latch GATE rise) | 0.336 | 0.414 | 0.309 | 0.441 | 0.365 | 0.520 | 0.230 |
+| hold_ns (CLK to GATE_BB fall inside the WE latch) | 0.133 | 0.214 | 0.098 | 0.174 | 0.166 | 0.212 | 0.090 |
+| hold_pin_ns (CLK to the GATE pins' fall) | 0.051 | 0.077 | 0.041 | 0.072 | 0.058 | 0.080 | 0.036 |
+| cs_fall_before_wl_ns (unselected CS0) | 0.162 | 0.261 | 0.120 | 0.203 | 0.211 | 0.257 | 0.110 |
+| cs_fall_before_wd_ns | 0.180 | 0.294 | 0.133 | 0.227 | 0.235 | 0.286 | 0.122 |
+| pchb_rise_before_wl_ns | 0.155 | 0.259 | 0.111 | 0.198 | 0.204 | 0.248 | 0.104 |
+
+Every margin keeps its sign at every run; the unselected rows, SE and LAT in the write cycle stay
+under 2 mV. A tt run of the same deck with every output saved showed WL1, CLMPB, WD1, WD3, WDB0,
+WDB2 rising and CS1 alone staying high in the write (address 5, D = 0101), WL11, SE, LAT rising and
+CS2 alone staying high in the read (address 46), no other output crossing 50%, and every output
+within 1 mV of its idle level (WL, CSB, PCHB, CLMPB, SE, LAT, WD, WDB low; CS high) through the first
+CLK-low phase (R8).
+
+Design failures:
+- First cut: c0 = CLK through `sg13g2_buf_4`, and WL = `inv_4`(`nand3_1`(wlen, two predecoded
+  pairs)). CLK to WL was 0.49 ns at tt (budget 0.35 ns) in benches/ctrl_chain.sp, schematic. Cause:
+  74 ps in the CLK buffer on every path, and the nand3_1 (99 ps) giving the inv_4 a slow edge
+  (80 ps). Fix: the chain starts at the CLK pin (about 16 fF of load on it), and a synthesised
+  4-to-16 decode feeds a `nand2_1`: 0.37 ns at tt.
+- CLK to WL is still 0.02 ns over the 0.35 ns typical budget (open). WL can't move earlier without
+  eating the unselected CS closing and PCHB rising before WL, 0.16 ns at tt and 0.10-0.11 ns at ff.
+  Without it WD would pull the data line while the old columns are still open.
+- Yosys (read_slang) writes the module header as A, CLK, D, LAT, WE, ...: the generator imposes the
+  macro's order for altsen_ctrl and fails if the ports differ from it.
+
+Open items, each from a hand run in the worker's folder, schematic:
+- Idle supply current at ff, 1.32 V, 105 C with CLK held low (benches/ctrl_chain.sp with CLK held
+  low, average of the macro's supply current from 5 to 6 ns): 2.02 uA. The controller's leakage
+  budget (R7) is 1.2 uA. By the typical Liberty's leakage figures, the 21 `inv_4` (WL and CS
+  drivers) take 25% and the 11 latches 19%.
+- Hold: the latches close (GATE_BB falls) 0.13 ns after CLK at tt and 0.21 ns at ss_cold. An input
+  that changes 0.1 ns after CLK at its source, then passes a 100 ps edge and a bench `buf_1`, leaves
+  only about 0.05 ns at ss_cold (estimate).
+- Yosys maps on the typical Liberty only; the chain's order is not timed by STA (R4): only these
+  transistor runs show it.
+
+## Sensing path
+
+Blocks: `spice/precharge.sp`, `spice/colmux4.sp`, `spice/csa.sp`, `spice/restore.sp`; benches
+`benches/csa_op.sp` (development), `benches/sa_step.sp` (sense_stability), `benches/sa_offset.sp`
+(sense_offset). Every figure below is from the schematic (no layout), from hand runs of these decks
+in the worker's folder with the kit's corner sections, unless a line names `signoff sim`.
+
+How it works. The clamps (a triode PMOS each, gate at 0 V) feed the selected column through the
+mux's PMOS into the csa. The csa is the four-PMOS cross-coupled conveyor of "A 1.26 ns access time
+current-mode sense amplifier design for SRAMs" (sections 2.1 and 2.2) in PMOS: DL and DLB stay at
+nearly one voltage, so a cell's current flows into the csa rather than into its clamp, and SO-SOB is
+the current difference over gm(M3). The loop gain is set by bleed diodes M5/M6 from DL/DLB into
+SO/SOB (W5/W1 = 0.07), with W3 = W1 + W5 so that each side runs at one current density and the gain
+is a width and current ratio, 1/(1 + 2 W5/W1), in any inversion (R2). The restore is an NMOS pair on
+SO/SOB with PMOS diode and cross-coupled loads (k = 0.6, gain about 10, below regeneration), a second
+stage into one node B, a transmission-gate latch on LAT and an output buffer.
+
+Operating point, benches/csa_op.sp (read of a 1 on column 0, row 0):
+
+| | ss_cold | fs_cold | tt | ff_hot | sf_hot |
+|---|---|---|---|---|---|
+| cell read current (uA) | 33.1 | 49.3 | 60.0 | 83.6 | 35.9 |
+| M1 Vsg / overdrive (mV) | 533 / 71 | 531 / 89 | 556 / 157 | 572 / 254 | 487 / 160 |
+| M2 Vsg / overdrive (mV) | 497 / 35 | 486 / 43 | 520 / 121 | 536 / 218 | 463 / 135 |
+| M3 Vsg / overdrive (mV) | 523 / 69 | 518 / 86 | 532 / 154 | 530 / 247 | 462 / 156 |
+| M4 Vsg / overdrive (mV) | 491 / 37 | 478 / 46 | 501 / 122 | 499 / 217 | 440 / 134 |
+| gm M3 / M4 (mS) | 1.00 / 0.64 | 1.21 / 0.74 | 1.72 / 1.37 | 2.36 / 2.05 | 1.44 / 1.26 |
+| current M1+M5 / M2+M6 (uA) | 53 / 27 | 73 / 34 | 161 / 112 | 332 / 262 | 149 / 120 |
+| loop gain gm1/(gm3+gm5) | 0.91 | 0.91 | 0.89 | 0.88 | 0.89 |
+| C(SO) (fF) | 320 | 387 | 348 | 351 | 326 |
+| C(SO)/gm(M3) / gm(M4) (ns) | 0.32 / 0.50 | 0.32 / 0.52 | 0.20 / 0.25 | 0.15 / 0.17 | 0.23 / 0.26 |
+| clamp drop BL / BLB (mV) | 45 / 52 | 58 / 66 | 113 / 122 | 187 / 196 | 115 / 121 |
+| mux drop DL / DLB (mV) | 4.6 / 2.4 | 5.9 / 2.8 | 11.9 / 8.4 | 20 / 16 | 12.3 / 10.0 |
+| enable drop (mV) | 6.2 | 7.4 | 18 | 42 | 25 |
+| SO - SOB (mV) | 31.7 | 39.6 | 31.5 | 30.9 | 21.5 |
+| share of the cell current in the csa | 0.79 | 0.79 | 0.83 | 0.84 | 0.82 |
+| csa current, both sides (uA) | 80 | 107 | 273 | 595 | 269 |
+
+C(SO) is the capacitance from SO to every other node held still (an ac source on a probe copy of csa
+and restore at the same voltages), the restore's Miller included; about 60% of it is the csa (with
+an estimated 12 fF of M3's n-well), the rest the restore's input pair.
+
+sense_stability, benches/sa_step.sp, step to the reference cell's read current and back:
+overshoot_pct = 0 at tt, ss_cold, fs_cold, ff_hot and sf_hot (steps of 31.9, 31.4, 39.8, 31.8 and
+21.8 mV; back to within 0.01% of the start). The loop is overdamped: C(DL)/C(SO) is small, and with
+the restore's input on SO the damping formula of R2 gives zeta near 1 even at A = 0.9. The same at
+tt through `signoff sim signoff/altsen.toml sa_step --corner tt` (0 %).
+
+sense_offset, benches/sa_offset.sp at ss_cold, 40 hand runs with `.option seed=1..40` and the kit's
+mos_ss_mismatch section: sigma(offset/Icell) = 0.096 (mean +0.005, extremes -0.18 and +0.19; offset
+sigma 3.1 uA, cell current 33.2 uA mean, 2.1 uA sigma). It meets the row's 0.1 only just. Runs with
+the mismatch on one part only (10 seeds each, `mm_ok=0` on the rest): restore 2.0 uA, csa 1.7 uA,
+precharge 0.46 uA sigma of input current. `signoff sim signoff/altsen.toml sa_offset --corner
+ss_cold --samples 40` (in a copy of the tree) gives the same: 0.0959, met on the schematic.
+
+Read timing (a development deck in the worker's folder, not committed: one group, PCHB at t0+0.1 ns,
+WL0 and SE at t0+0.35 ns, LAT at t0+0.8 ns, Q into the flip-flop and 20 fF): WL 50% to the last 50%
+crossing of Q was 1.23 ns (read of a 1) and 0.72 ns (read of a 0) at tt, 1.75 and 1.06 ns at
+ss_cold, 1.66 ns (read of a 1) at fs_cold and 1.38 ns (read of a 0) at ff_hot. The budget is 0.70 ns
+typical and 1.50 ns worst (0.40 + 0.20 + 0.10; 0.90 + 0.35 + 0.25).
+
+Deviations from the plan, and why:
+- Clamp drop 45 mV at ss_cold (R1 budget 30 mV) and mux drop 5 mV (budget 10 mV): the share of the
+  cell current that reaches the csa is about Vclamp / (Vclamp + Vmux + the csa's differential input
+  resistance times the bias), a ratio of drops, not of sizes. With the budget's drops (clamp 4/0.13,
+  30 mV; mux 12/0.13, 11 mV) and A = 0.81 it was 57% (csa_op, ss_cold); clamp 3/0.13, mux 32/0.13
+  and A = 0.91 give 79%. The lost headroom costs little: the quad is in moderate inversion (gm/I
+  about 19 /V), so 15 mV less on the stack is about 15% less current.
+- C(SO)/gm(M3) is 0.32 ns at ss_cold and fs_cold, over the 0.3 ns of R1, since the restore's input
+  pair is 16 um2 a device (R5 asked for about 12 um2): the offset row is met only just, and the pair
+  is its largest part. On the weak side of a read (M4) it is 0.50-0.52 ns.
+- The restore's loads are PMOS and its positive feedback PMOS, as planned; its input pair is 16 um2.
+
+Design failures met, each with its cause and fix:
+- csa_op first ran `.op`: the operating point landed on a metastable cell (q = qb = 0.515 V at
+  ss_cold) and the cell drew nothing. Cause: an .op of a bistable array can take the symmetric
+  solution. Fix: a settled 6 ns transient with every cell's state set by `.ic`.
+- sa_offset's cell read current came out at 176 uA at nominal ss_cold: the unopened cells of column
+  0 sat metastable and drew crowbar current into the column's own VSS source. Fix: `.ic` on all 16
+  cells of column 0.
+- Share of the cell current 57%: see the clamp and mux deviation above.
+- Offset sigma about 0.2 Icell (10 seeds, ss_cold) with an early restore: a PMOS pair (8/1) on
+  SO/SOB, NMOS diode and cross-coupled loads of 0.5 um2, a second stage with a 0.5 um2 NMOS mirror.
+  Runs with one part mismatched put 5-20 uA (3 seeds) on the stage-1 loads and 1.5-5 uA on the
+  second stage. Cause: each load's Vth mismatch reaches SO times gm(load)/gm(pair), near one with
+  small loads. Fix: an NMOS pair in moderate inversion (W/L 64) with PMOS loads of 3 um2 in strong
+  inversion and a gain of about 10 before the second stage, whose offset is divided by it.
+- A restore with a PMOS pair (better matching) on NMOS diode loads with PMOS cross-coupled devices
+  from VDD had a stage-1 gain of about 1.2 (restore-only bench, ss_cold): the loads' gm/I was close
+  to the pair's. Dropped.
+- The restore woke slowly: in a restore-only bench (SO/SOB from sources, 15 mV present when SE
+  rises) Q rose 1.6-1.9 ns after SE at ss_cold. Cause: A1/A2, equalised near VDD while SE was low,
+  slewed down on the pair's tail current, and the second stage's mirror node charged up from 0 on
+  about 13 uA. Fix: a header on the stage-1 loads and A1/A2 held at VSS while SE is low (no static
+  current), so the diodes wake at full Vsg; a stronger SE inverter; the second stage at about 25 uA
+  a side. Now 1.10 ns at ss_cold and 0.81 ns at tt in the same bench, still slow (open, below).
+- sa_step's bound of 10% on the return missed a loop with gain just over one: with M3/M4 at 8 um
+  (loop gain 1.95 at the read point) the difference came back to within 4.9% of a 190 mV step and
+  printed no overshoot. Fix: the bench fails above 2% (a loop under one comes back to within 0.01%
+  in the 10 ns hold).
+
+Open:
+- The offset row is met by 4% (0.096 of 0.1, 40 hand seeds); another draw may miss it. Levers, each
+  with its cost: a larger restore input pair (C(SO)), larger M3/M4 (C(SO)), a lower bias per cell
+  current (C(SO)/gm), a higher clamp drop (headroom).
+- WL to Q is over its budget at every corner run (1.23 ns at tt against 0.70 ns). Two parts, from
+  the waveforms: SO/SOB rest near VDD (about 1.1 V at tt) while SE is low, and after SE rises their
+  common mode settles over about 1 ns, the difference growing only as it does (holding SO/SOB
+  nearer their operating level while SE is low would need a path that draws static current, since
+  M1's source is at the precharged DL); and the restore itself wakes in 0.81 ns at tt and 1.10 ns at
+  ss_cold with its input already there, and reverses in 1.20 and 1.46 ns (restore-only bench, 15 mV
+  to -15 mV). With CLK to WL of 0.85 ns, ss_cold comes to about 2.6 ns, inside 3.0 ns, with little
+  margin.
+- Power, over its shares: at tt one bit's csa takes 273 uA while SE is high (csa_op) and its restore
+  236 uA (an .op of the restore alone, SO = SOB = 0.534 V; 156 uA at ss_cold, 287 uA at ff_hot).
+  With SE high for about 3.6 ns that is about 4.7 pJ (csa) and 4.1 pJ (restore) for the four bits in
+  a read, against shares of 2 pJ and 0.5 pJ a cycle (estimates from these currents; the power bench
+  is the judge). The restore's stage-1 tail (1.5/0.5 at full Vgs) is the first lever.
+
