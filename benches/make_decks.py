@@ -143,17 +143,19 @@ def drivers(stim, core=False):
     return lines
 
 
-def cell_node(row, col, node="q"):
-    return "xmac.xcore.xarr.xc%d.x%d.%s" % (col, row, node)
+def cell_node(row, col, node="q", top="xmac.xcore"):
+    """A cell's node seen from the deck; top is the array's parent (the altsen_core instance)."""
+    return "%s.xarr.xc%d.x%d.%s" % (top, col, row, node)
 
 
-def initial_cells(value_of):
+def initial_cells(value_of, top="xmac.xcore"):
     """.ic lines setting every cell: value_of(row, col) is 0 or 1."""
     lines = []
     for row in range(16):
         for col in range(16):
             v = value_of(row, col)
-            lines.append(".ic v(%s)=%s v(%s)=%s" % (cell_node(row, col), "{vdd}" if v else "0", cell_node(row, col, "qb"), "0" if v else "{vdd}"))
+            lines.append(".ic v(%s)=%s v(%s)=%s" % (cell_node(row, col, "q", top), "{vdd}" if v else "0",
+                                                  cell_node(row, col, "qb", top), "0" if v else "{vdd}"))
     return lines
 
 
@@ -300,7 +302,7 @@ def leakage_deck():
         "Cells start in the checkerboard.",
     ]
     lines = header("Altsen leakage bench", about) + drivers(stim, core=True)
-    lines += ["", "* cells start in the checkerboard"] + initial_cells(lambda r, c: (r + c) % 2)
+    lines += ["", "* cells start in the checkerboard"] + initial_cells(lambda r, c: (r + c) % 2, top="xmac")
     lines += [
         "",
         SOLVER,

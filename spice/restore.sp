@@ -6,7 +6,7 @@
 *   and A1/A2 sit at VSS (equalised, no static current); when SE rises the diodes, at full Vsg,
 *   charge them to the operating point.
 * Stage 2: a PMOS pair on A1/A2 (biased as a mirror of the stage-1 diodes) into an NMOS mirror
-*   gives one rail-to-rail node B, low for SO > SOB; B is held high while SE is low. Its offset and
+*   gives one rail-to-rail node B, low for SO > SOB; B is held low while SE is low. Its offset and
 *   the loads' offset reach SO divided by stage 1's gain.
 * Latch: transmission gate, transparent while LAT is high; a clocked inverter holds L while LAT is low.
 * Buffer: LB to Q, into one sg13g2_dfrbp_1 D input and about 20 fF of wire.
@@ -44,8 +44,10 @@ XRT2 T2 SEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * NMOS mirror 2/0.5 (1 um2 each; B sits near the next inverter's threshold at balance)
 XN5 M M VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XN6 B M VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-* hold B high while SE is low (no floating node, no crowbar current in standby)
-XP7 B SE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* hold B low while SE is low (no floating node). Held high instead (a PMOS from VDD), B fed the
+* mirror backwards through R4, T2 and R3, whose gates A1/A2 sit at VSS in standby: 213 uA a bit at
+* ff_hot (hand run of one group in standby, schematic). Held low, B, T2 and M all rest at VSS.
+XN7 B SEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * --- B to B1 ---
 XI1P B1 B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XI1N B1 B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

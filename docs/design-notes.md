@@ -256,3 +256,30 @@ Open:
   a read, against shares of 2 pJ and 0.5 pJ a cycle (estimates from these currents; the power bench
   is the judge). The restore's stage-1 tail (1.5/0.5 at full Vgs) is the first lever.
 
+
+## Whole macro
+
+Benches `benches/access.sp`, `checkerboard.sp`, `power.sp` and `leakage.sp`, written by
+`benches/make_decks.py`. Figures are from the schematic, from `signoff sim signoff/altsen.toml
+BENCH --corner C` in a scratch copy of the tree unless a line says otherwise.
+
+Design failures met, each with its cause and fix:
+- The restore drew 213 uA a bit in standby at ff_hot: the leakage bench gave 1621 nA a bit (ff_hot),
+  and a hand run of one group with a supply a block put it all on the restore. Cause: while SE was
+  low a PMOS held the stage-2 output B high, and B fed the stage-2 NMOS mirror backwards through the
+  PMOS pair R4/R3, whose gates A1/A2 are held at VSS in standby (a crowbar from VDD through B, T2 and
+  M). Fix: B is held low by an NMOS on SEB instead, so B, T2 and M all rest at VSS. After it the
+  leakage bench gave 22.4 nA a bit at ff_hot (controller 1.95 uA, array and column circuits 3.79 uA),
+  and access at tt moved from 1.714 ns to 1.701 ns.
+- The first whole-macro runs took 56 s a cycle at tt (access deck, 86 ns in 9 min 21 s), too slow for
+  a 136-cycle checkerboard in CI (review R6). Cause: a 20 ps step cap, reltol=1e-4 and the sparse
+  solver. Fix: a 0.2 ns cap, reltol=1e-3 and KLU (first 30 ns of the access deck at tt: 192 s before,
+  75 s after, the read's Q crossing moved by 3 ps).
+- Bench error, not the design: the leakage deck's .ic lines named the cells through altsen's
+  instance (xmac.xcore...) while that deck instantiates altsen_core directly, and ngspice refused
+  them. Fix: the generator takes the array's parent as an argument.
+
+Open:
+- standby_leakage misses at ff_hot: 22.4 nA a bit against 10 (first attempt, above). The controller
+  alone takes 1.95 uA, over its 1.2 uA share: 21 inv_4 drivers and 11 latches carry most of it by the
+  typical Liberty's leakage figures (Controller notes); the column circuits take about 3 uA.
