@@ -123,6 +123,19 @@ class Parser:
             raise NetlistError(f"expected '{val}', found '{tok[1]}'")
         return tok
 
+    def items(self, item):
+        """Read `( item , item ... )`, possibly empty; returns the items."""
+        self.expect("(")
+        found = []
+        if self.peek()[1] != ")":
+            while True:
+                found.append(item())
+                if self.peek()[1] != ",":
+                    break
+                self.next()
+        self.expect(")")
+        return found
+
     def ident(self):
         kind, val = self.next()
         if kind != "id":
@@ -178,16 +191,7 @@ def parse_netlist(text):
         raise NetlistError("no 'module' at the start of the netlist")
     p.next()
     name = p.ident()
-    header = []
-    p.expect("(")
-    if p.peek()[1] != ")":
-        while True:
-            header.append(p.ident())
-            if p.peek()[1] == ",":
-                p.next()
-                continue
-            break
-    p.expect(")")
+    header = p.items(p.ident)
     p.expect(";")
     decls = OrderedDict()   # name -> {"dir": input/output/None, "range": (msb, lsb) or None}
     instances = []          # (cell, inst, [(pin, expr)])
@@ -229,23 +233,17 @@ def parse_netlist(text):
         if kind == "id":
             cell = p.ident()
             inst = p.ident()
-            p.expect("(")
-            conns = []
-            if p.peek()[1] != ")":
-                while True:
-                    if p.peek()[1] != ".":
-                        raise NetlistError(f"{inst}: only named connections (.PIN(net)) are handled")
-                    p.next()
-                    pin = p.ident()
-                    p.expect("(")
-                    e = None if p.peek()[1] == ")" else p.expr()
-                    p.expect(")")
-                    conns.append((pin, e))
-                    if p.peek()[1] == ",":
-                        p.next()
-                        continue
-                    break
-            p.expect(")")
+            def connection():
+                if p.peek()[1] != ".":
+                    raise NetlistError(f"{inst}: only named connections (.PIN(net)) are handled")
+                p.next()
+                pin = p.ident()
+                p.expect("(")
+                e = None if p.peek()[1] == ")" else p.expr()
+                p.expect(")")
+                return (pin, e)
+
+            conns = p.items(connection)
             p.expect(";")
             instances.append((cell, inst, conns))
             continue
