@@ -14,7 +14,8 @@ XH2 BLB WL qb q  VDD VSS bitcell_half
 
 * One half: the inverter IN -> OUT and the access device from BIT to OUT.
 .subckt bitcell_half BIT WL OUT IN VDD VSS
-* access: 0.20/0.13, the weak side of the read ratio; sets the read current (about 50 uA at tt)
+* access: 0.20/0.13, the weak side of the read ratio; sets the read current: 61 uA at tt, 33 uA at
+* ss_cold, 50 uA at fs_cold, 86 uA at ff_hot with the bitlines 40 mV below VDD (hand runs, schematic)
 XMA BIT WL  OUT VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 ad=0.034p pd=0.74u as=0.040p ps=0.80u
 * pull-down: 0.42/0.13, a cell ratio of 2.1 against the access device (at least 2, for read SNM)
 XMN OUT IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.084p pd=1.24u as=0.071p ps=1.18u
