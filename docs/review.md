@@ -17,7 +17,7 @@ signoff/altsen.toml` of `.ci/run` recorded in the README's table of results.
 | R6 | CI time of the whole-macro transient | seconds a cycle on a 4-cycle run at tt; checkerboard wall time at each corner | 4-cycle run at tt: see the README's table of runs (solver settings in benches/make_decks.py). |
 | R7 | Leakage budget; bench drivers on the macro's supply; L pointing the wrong way | standby_leakage at ff_hot with the controller's and the array's currents printed apart; bench drivers on VDDB; bitcell at minimum L | The leakage bench prints ctrl_leak_ua and array_leak_ua apart; see the results table. |
 | R8 | Undefined state before the first CLK-low phase | controller_reset (reset_unknowns = 0); every whole-macro deck starts with CLK low | Every deck starts with CLK low (benches/make_decks.py). controller_reset not built (ctrl_sim pending). |
-| R9 | Read stability lowest at fs hot | read_snm at -40 C and 105 C at every corner; checkerboard flips at fs, 1.08 V, 105 C once outside CI | read_snm in the CI run at both temperatures at every corner. The fs-hot checkerboard crossing is not run yet (pending: crossings). |
+| R9 | Read stability lowest at fs hot | read_snm at -40 C and 105 C at every corner; checkerboard flips at fs, 1.08 V, 105 C once outside CI | read_snm in the CI run at both temperatures at every corner. Checkerboard at fs, 1.08 V, 105 C (`signoff sim ... checkerboard --corner fs_cold --at temp=105`, schematic, once outside CI): 0 errors, 0 flips. Closed on the schematic. |
 
 ## Second review of the plan
 
@@ -27,6 +27,6 @@ what was done.
 | # | Case | What was done | Status |
 |---|---|---|---|
 | 1 | Every checkerboard word has four equal bits, so data bits swapped between the controller and the groups would pass every transistor row. | The checkerboard bench, after its 64 reads and the flip check, writes 0001, 0010, 0100 and 1000 to words 0, 21, 42 and 63 and reads them back; wrong bits count in checkerboard.errors. The access bench also writes 0101 and 1010. | Fixed (benches/make_decks.py). |
-| 2 | No transistor bench overwrites a cell that holds the opposite value; sf at 1.08 V, -40 C is the hardest write and was in no run. | Every cell of the checkerboard bench starts, by .ic, at the complement of its checkerboard value; the access bench's written cells start opposite too. sf, 1.08 V, -40 C is added to the crossings. | Fixed in the benches; the sf-cold crossing is not run yet (pending: crossings). |
+| 2 | No transistor bench overwrites a cell that holds the opposite value; sf at 1.08 V, -40 C is the hardest write and was in no run. | Every cell of the checkerboard bench starts, by .ic, at the complement of its checkerboard value; the access bench's written cells start opposite too. sf, 1.08 V, -40 C is added to the crossings. | Fixed. Checkerboard at sf, 1.08 V, -40 C (`signoff sim ... checkerboard --corner sf_hot --at temp=-40`, schematic, once outside CI): 0 errors, 0 flips. |
 | 3 | Setup and hold are promised but never exercised: benches change inputs at the falling edge. | Hold time fixed at 0.1 ns, no longer than the fastest clock-to-Q of sg13g2_dfrbp_1 (0.119 ns, fast Liberty); the access bench's reads 6 to 9 have inputs valid only from 0.5 ns before CLK to 0.1 ns after it, with a write of the complement to another word on either side, at every corner. | Fixed in the access bench; judged by access_ns and read_errors at every corner (CI run). |
 | 4 | read_access can pass on a core with neither extraction nor wire loads, if it stays in the configuration of kind models. | Wire estimates stay in colgroup.sp while colgroup is a schematic. The rule that the whole-macro access bench runs in the analog configuration with the extracted colgroup at every corner is written into the pending item for the drawn core. | Not built yet (pending: colgroup_layout, access_extracted). |
