@@ -35,7 +35,42 @@ loads.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (nothing is drawn or extracted yet), with junction areas and
+estimated wire loads, from one run: `.ci/run` (the whole `signoff run signoff/altsen.toml`) on commit
+5ffe576 in a clean clone, 2026-12-24, which ended `SIGNOFF OPEN` in 31 min 35 s on 8 cores.
+
+| Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Read access, CLK to the last 50% crossing of Q into a flip-flop and 20 fF (at most 3.0 ns; stretch 2.0 ns at tt) | 1.701 | 2.896 | 1.732 | 2.089 | 2.269 |
+| Checkerboard, wrong bits of 64 words and 4 one-hot words (0) | 0 | 0 | 0 | 0 | 0 |
+| Read disturb, cells changed after the 64 reads (0) | 0 | 0 | 0 | 0 | 0 |
+| Read SNM at 1.08 V, -40 C / 105 C (at least 100 mV) | 249 / 216 | 260 / 235 | 238 / 198 | 272 / 242 | 227 / 190 |
+| Sense-amplifier step overshoot, up and back down (at most 5%) | 0 | 0 | 0 | 0 | 0 |
+| Sense offset sigma over cell current, 40 fixed seeds (at most 0.1) | | 0.0959 | | | |
+| Power, alternating writes and reads at 125 MHz (at most 2.0 mW) | 1.64 | | | | |
+| Standby leakage a bit, CLK low (at most 10 nA) | | | **22.4, missed** | | |
+| Model against transistors; controller bench, reset, flow | not built yet (pending) | | | | |
+
+The access bench also prints the timing chain's margins (ns, same run): LAT rises after WL by 0.548,
+0.723, 0.469, 0.716 and 0.611; LAT falls before WL by 0.254, 0.407, 0.181, 0.314 and 0.331; WL falls
+before PCHB by 0.519, 0.711, 0.437, 0.675 and 0.601 (tt, ss_cold, ff_hot, sf_hot, fs_cold). Its
+reads 6 to 9 hold the inputs only from 0.5 ns before CLK to 0.1 ns after it, so the macro's setup
+time is 0.5 ns and its hold time 0.1 ns at every corner; all eight reads were right at every corner.
+In standby at ff_hot the controller takes 1.95 uA and the array and column circuits 3.79 uA.
+
+Run times (review R6), schematic: a 4-cycle whole-macro run at tt took 96 s (36 s for the initial
+operating point with every cell set, 52.9 s of transient for 38 ns, about 11 s a cycle; hand run of
+the access deck cut to 38 ns, before CI). The checkerboard (136 cycles) took 29 min 13 s (tt),
+28 min 57 s (ss_cold), 30 min 31 s (ff_hot), 27 min 21 s (sf_hot) and 27 min 57 s (fs_cold) in the
+CI run, the five corners side by side. Outside CI, once: the checkerboard at sf, 1.08 V, -40 C
+(hardest write) and at fs, 1.08 V, 105 C (weakest read stability) gave 0 errors and 0 flips
+(`signoff sim ... --at temp=...`, schematic).
+
+Not met: standby leakage (22.4 nA a bit against 10; first attempt recorded in `signoff/pending`).
+Not built yet, and listed in `signoff/pending`: the real-number model, the controller's Icarus bench
+and reset test, its stock OpenROAD flow, the drawn and extracted core (so read access is not yet
+judged with the extracted core that the specification asks for), the four planted faults, the
+datasheet and the replica-bitline sense enable of a later release.
 
 ## Two commands on a fresh machine
 
@@ -50,7 +85,7 @@ prints the access time, the wrong bits read and the timing chain's margins; abou
     make typical
 
 Run every test (the command that `.ci/run` calls: the known-answer tests with pytest, then the whole
-`signoff run signoff/altsen.toml` over every corner; about an hour on 8 cores):
+`signoff run signoff/altsen.toml` over every corner; 32 minutes on 8 cores in the CI run above):
 
     make check
 
