@@ -283,8 +283,10 @@ Open:
 - standby_leakage misses at ff_hot: 22.4 nA a bit against 10 (first attempt, above). The controller
   alone takes 1.95 uA, over its 1.2 uA share: 21 inv_4 drivers and 11 latches carry most of it by the
   typical Liberty's leakage figures (Controller notes); the column circuits take about 3 uA.
+
+Checked, not a failure:
 - The controller's latches close 0.13 ns (tt) to 0.21 ns (ss_cold) after CLK (Controller notes),
   which looked tight against a 0.1 ns hold at the source. Run: the access bench's reads 6 to 9,
   with inputs valid only from 0.5 ns before CLK to 0.1 ns after it and a write of the complement to
   another word on either side, were all right at every corner (CI run of 5ffe576, schematic): the
-  input's own path (100 ps edge and a bench buf_1) keeps the old value at the latch long enough.
+  changed inputs reached the latches only after they had closed.
