@@ -54,8 +54,8 @@ estimated wire loads, from one run: `.ci/run` (the whole `signoff run signoff/al
 The access bench also prints the timing chain's margins (ns, same run): LAT rises after WL by 0.548,
 0.723, 0.469, 0.716 and 0.611; LAT falls before WL by 0.254, 0.407, 0.181, 0.314 and 0.331; WL falls
 before PCHB by 0.519, 0.711, 0.437, 0.675 and 0.601 (tt, ss_cold, ff_hot, sf_hot, fs_cold). Its
-reads 6 to 9 hold the inputs only from 0.5 ns before CLK to 0.1 ns after it, so the macro's setup
-time is 0.5 ns and its hold time 0.1 ns at every corner; all eight reads were right at every corner.
+reads 6 to 9 hold the inputs only from 0.5 ns before CLK to 0.1 ns after it: with 0.5 ns of setup
+and 0.1 ns of hold all eight reads were right at every corner.
 In standby at ff_hot the controller takes 1.95 uA and the array and column circuits 3.79 uA.
 
 Run times (review R6), schematic: a 4-cycle whole-macro run at tt took 96 s (36 s for the initial
@@ -89,8 +89,8 @@ Run every test (the command that `.ci/run` calls: the known-answer tests with py
 
     make check
 
-`.ci/run` installs what these use (make, rsync, pytest, numpy), builds everything from source, runs
-`make check` and prints `signoff/pending`.
+`.ci/run` installs what these use (make if missing, pytest, numpy), builds everything from source,
+runs `make check` and prints `signoff/pending`.
 
 ## Files
 
