@@ -10,31 +10,13 @@ csa_op: operating point of the csa in one group's sensing path (Altsen developme
 * Prints each quad device's Vsg, overdrive Vsg-|Vth|, gm and current, the loop gain gm1/(gm3+gm5),
 * C(SO) and C(SO)/gm (gm of M3, the load on the side that carries more current, and of M4), the clamp,
 * mux and enable drops, and the share of the cell current that reaches the csa. Figures not judged.
-.include spice/bitcell.sp
-.include spice/array.sp
-.include spice/precharge.sp
-.include spice/colmux4.sp
-.include spice/csa.sp
-.include spice/restore.sp
-.include spice/wdrv.sp
-.include spice/colgroup.sp
-
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-* bench drivers and the load on a supply of their own
-VDDL VDDL 0 {vdd}
 
 * four columns; only column 0's row 0 open
 XC0 BL0 BLB0 WLON 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC1 BL1 BLB1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
+* the rest of the group, its write driver and Q's load (benches/group.sp)
+.include benches/group.sp
 VWL WLON 0 {vdd}
 
-XG BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL DLB Q VDD VSS colgroup
-* the write driver on DL/DLB, off while reading
-XW DL DLB 0 0 VSS wdrv
 VPCHB PCHB 0 {vdd}
 VCLMPB CLMPB 0 0
 VCS0 CS0 0 {vdd}
@@ -47,9 +29,6 @@ VCSB2 CSB2 0 {vdd}
 VCSB3 CSB3 0 {vdd}
 VSE SE 0 {vdd}
 VLAT LAT 0 {vdd}
-* Q's load: one flip-flop D input (clock low, reset off) and 20 fF of wire
-XFF FFQ FFQN 0 Q VDDL VDDL VSS sg13g2_dfrbp_1
-CWQ Q 0 20f
 
 * probe copy for C(SO), driven at the op voltages of XG (set in the control block)
 XSP PDL PDLB VDD PSO PSOB VDD VSS csa

@@ -9,31 +9,13 @@ sa_offset: input-referred current offset of one group's sensing path (Altsen sen
 *     transient reads that real cell's read current through its column's own VSS source (the other
 *     15 cells of the column leak a few nA into it); offset_icell.txt holds it, positive, last.
 * The post script meas.offset finds where q crosses vdd/2.
-.include spice/bitcell.sp
-.include spice/array.sp
-.include spice/precharge.sp
-.include spice/colmux4.sp
-.include spice/csa.sp
-.include spice/restore.sp
-.include spice/colgroup.sp
-.include spice/wdrv.sp
 
-VDD VDD 0 {vdd}
-VSS VSS 0 0
 * column 0's cells on their own 0 V source: the read current of its open cell flows through it
 VSSC0 VSSC0 0 0
-* bench drivers and loads on a supply of their own
-VDDL VDDL 0 {vdd}
 
 XC0 BL0 BLB0 WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSSC0 column
-XC1 BL1 BLB1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XG BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL DLB Q VDD VSS colgroup
-XW DL DLB VSS VSS VSS wdrv
-XFF FFQ FFQN VSS Q VDDL VDDL VSS sg13g2_dfrbp_1
-CWQ Q VSS 20f
+* the rest of the group, its write driver and Q's load (benches/group.sp)
+.include benches/group.sp
 
 * read state through kit buffers (static here)
 VHI PHI 0 {vdd}

@@ -13,29 +13,10 @@ sa_step: current step into the sensing path, up and back down (Altsen sense_stab
 * gain under one settles to far within 0.1% in the 10 ns hold; 2% is tighter than 10% because a loop
 * with gain just over one holds only a small state at zero input (a hand run with M3/M4 at 8 um came
 * back to within 4.9% of a 190 mV step).
-.include spice/bitcell.sp
-.include spice/array.sp
-.include spice/precharge.sp
-.include spice/colmux4.sp
-.include spice/csa.sp
-.include spice/restore.sp
-.include spice/colgroup.sp
-.include spice/wdrv.sp
-
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-* bench drivers and loads on a supply of their own
-VDDL VDDL 0 {vdd}
 
 XC0 BL0 BLB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC1 BL1 BLB1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC2 BL2 BLB2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XC3 BL3 BLB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
-XG BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL DLB Q VDD VSS colgroup
-XW DL DLB VSS VSS VSS wdrv
-XFF FFQ FFQN VSS Q VDDL VDDL VSS sg13g2_dfrbp_1
-CWQ Q VSS 20f
+* the rest of the group, its write driver and Q's load (benches/group.sp)
+.include benches/group.sp
 
 * controls, 100 ps edges through kit buffers: CLK-low state until 1 ns, then PCHB and the
 * unselected CS/CSB switch, SE rises at 1.25 ns and LAT at 1.7 ns, and all stay for the run

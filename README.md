@@ -56,7 +56,8 @@ The access bench also prints the timing chain's margins (ns, same run): LAT rise
 before PCHB by 0.519, 0.711, 0.437, 0.675 and 0.601 (tt, ss_cold, ff_hot, sf_hot, fs_cold). Its
 reads 6 to 9 hold the inputs only from 0.5 ns before CLK to 0.1 ns after it: with 0.5 ns of setup
 and 0.1 ns of hold all eight reads were right at every corner.
-In standby at ff_hot the controller takes 1.95 uA and the array and column circuits 3.79 uA.
+In standby at ff_hot (leakage bench, same run) the controller takes 1.95 uA and the array and column
+circuits 3.79 uA.
 
 Run times (review R6), schematic: a 4-cycle whole-macro run at tt took 96 s (36 s for the initial
 operating point with every cell set, 52.9 s of transient for 38 ns, about 11 s a cycle; hand run of
@@ -80,7 +81,8 @@ checks). Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `S
 that everything that failed is on the pending list, `signoff/pending`.
 
 Run the macro at the typical corner (builds the controller, writes two words, reads them eight times,
-prints the access time, the wrong bits read and the timing chain's margins; about 4 minutes):
+prints the access time, the wrong bits read and the timing chain's margins; 3 min 38 s in a fresh
+clone of 5ffe576):
 
     make typical
 
@@ -101,7 +103,7 @@ runs `make check` and prints `signoff/pending`.
   `flow/ctrl_spice.py`, the generator of its SPICE level (`make ctrl` writes build/ctrl/).
 - `benches/`: plain ngspice decks. The whole-macro decks (access, checkerboard, power, leakage) are
   written by `benches/make_decks.py` and committed; sa_offset, sa_step, snm and csa_op are
-  hand-written; ctrl_chain.sp runs the controller alone.
+  hand-written and share the group fixture benches/group.sp; ctrl_chain.sp runs the controller alone.
 - `meas/`: Python measurements of access, offset and noise margin, with known-answer tests in
   `tests/`.
 - `signoff/`: `altsen.toml` (benches and cells), `altsen.limits.toml` (an exact copy of the locked

@@ -42,7 +42,8 @@ while writing it, on the schematic, with spice/bitcell.sp as first committed and
 the precharge block (two 1.0/0.13 PMOS clamps from VDD, gates on CLMPB), since spice/precharge.sp
 did not exist yet ("signoff sim" ran in a copy of the project with the stand-in as
 spice/precharge.sp; the hand runs used the default options, and agree with it to 0.02 mV); the
-figures must be taken again with the real block:
+figures were taken again with the real block in the CI run of 5ffe576 (README's table; worst
+190.15 mV at fs, 1.08 V, 105 C). The stand-in runs:
 
 | Run (benches/snm.sp, schematic, stand-in clamps) | read_snm_mv |
 |---|---|
@@ -275,6 +276,11 @@ Design failures met, each with its cause and fix:
   a 136-cycle checkerboard in CI (review R6). Cause: a 20 ps step cap, reltol=1e-4 and the sparse
   solver. Fix: a 0.2 ns cap, reltol=1e-3 and KLU (first 30 ns of the access deck at tt: 192 s before,
   75 s after, the read's Q crossing moved by 3 ps).
+- Benches that copied one another: csa_op, sa_step and sa_offset each held the same group fixture
+  (includes, supplies, columns 1 to 3, colgroup, write driver, Q's load). It is now one file,
+  benches/group.sp; signoff sim of each after the change gave the same figures as before (sa_offset
+  sigma 0.09585 over 40 samples at ss_cold, sa_step 0% at tt, csa_op C(SO)/gm(M3) 0.321 ns at
+  ss_cold).
 - Bench error, not the design: the leakage deck's .ic lines named the cells through altsen's
   instance (xmac.xcore...) while that deck instantiates altsen_core directly, and ngspice refused
   them. Fix: the generator takes the array's parent as an argument.
