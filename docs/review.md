@@ -14,7 +14,7 @@ signoff/altsen.toml` of `.ci/run` recorded in the README's table of results.
 | R3 | Restore and latch timed by SE alone: early decision, glitch, hold race | controller output LAT (after WL, falls first); access bench reads the same value twice and opposite values back to back, on the last crossing of Q; LAT margins printed; checkerboard | LAT rises after WL by 0.469 ns or more and falls before WL by 0.181 ns or more at every corner, all reads right, including the same value twice and opposite values back to back (access bench, CI run of 5ffe576); checkerboard 0 errors at every corner. Closed on the schematic. |
 | R4 | Logic order folded by synthesis; input latches opening while the row closes | named kit cells kept through synthesis (rtl/altsen_ctrl.sv); margins measured on transistors by the access bench; checkerboard with the address changing at the falling edge; ctrl_sim on the gate netlist | Chain margins positive at seven corners in `benches/ctrl_chain.sp` (Controller notes) and printed by the access bench at every corner: WL falls before PCHB by 0.437 ns or more (CI run of 5ffe576). ctrl_sim not built (pending). |
 | R5 | Offset: restore inputs dominate | sense_offset, 40 samples at ss_cold; shares from runs with one part mismatched (outside CI) | sigma 0.0959 of Icell (40 samples at ss_cold, CI run of 5ffe576; limit 0.1); shares restore 2.0 uA, csa 1.7 uA, precharge 0.46 uA of input current (10 seeds each, hand runs). Met by 4%. |
-| R6 | CI time of the whole-macro transient | seconds a cycle on a 4-cycle run at tt; checkerboard wall time at each corner | 4-cycle run at tt: 96 s, about 11 s a cycle after a 36 s operating point (hand run, schematic); checkerboard 27 to 31 min a corner, whole CI run 31 min 35 s (CI run of 5ffe576). Solver settings in benches/make_decks.py. Closed. |
+| R6 | CI time of the whole-macro transient | seconds a cycle on a 4-cycle run at tt; checkerboard wall time at each corner | 4-cycle run at tt: 96 s, about 11 s a cycle after a 36 s operating point (hand run, schematic, before the restore's standby fix); checkerboard 27 to 31 min a corner, whole CI run 31 min 35 s (CI run of 5ffe576). Solver settings in benches/make_decks.py. Closed. |
 | R7 | Leakage budget; bench drivers on the macro's supply; L pointing the wrong way | standby_leakage at ff_hot with the controller's and the array's currents printed apart; bench drivers on VDDB; bitcell at minimum L | standby_leakage missed: 22.4 nA a bit at ff_hot; controller 1.95 uA, array and column circuits 3.79 uA, printed apart (CI run of 5ffe576). Bench drivers on VDDB; bitcell at minimum L. Open (pending, attempt 1 of 3). |
 | R8 | Undefined state before the first CLK-low phase | controller_reset (reset_unknowns = 0); every whole-macro deck starts with CLK low | Every deck starts with CLK low (benches/make_decks.py). controller_reset not built (ctrl_sim pending). |
 | R9 | Read stability lowest at fs hot | read_snm at -40 C and 105 C at every corner; checkerboard flips at fs, 1.08 V, 105 C once outside CI | read_snm in the CI run at both temperatures at every corner. Checkerboard at fs, 1.08 V, 105 C (`signoff sim ... checkerboard --corner fs_cold --at temp=105`, schematic, once outside CI): 0 errors, 0 flips. Closed on the schematic. |
