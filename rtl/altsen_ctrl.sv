@@ -31,7 +31,7 @@
 // unless named) at 50 ps input slew and the load named: estimates, not simulation results.
 // Simulated, benches/ctrl_chain.sp at tt (1.2 V, 25 C), schematic (this netlist on the kit cells'
 // transistors, with the architecture's load estimates): dA at CLK + 0.14 ns, dC at + 0.54 ns, dB at
-// + 0.73 ns; CLK to WL 0.37 ns, CLK to LAT 0.88 ns. docs/design-notes.md has the margins at the
+// + 0.73 ns; CLK to WL 0.37 ns, CLK to LAT 0.88 ns. doc/design-notes.md has the margins at the
 // corners.
 
 module altsen_ctrl (

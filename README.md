@@ -61,7 +61,7 @@ circuits 3.79 uA.
 
 Run times (review R6), schematic: a 4-cycle whole-macro run at tt took 96 s (36 s for the initial
 operating point with every cell set, 52.9 s of transient for 38 ns, about 11 s a cycle; hand run of
-the access deck cut to 38 ns, before CI and before the restore's standby fix of docs/design-notes.md). The checkerboard (136 cycles) took 29 min 13 s (tt),
+the access deck cut to 38 ns, before CI and before the restore's standby fix of doc/design-notes.md). The checkerboard (136 cycles) took 29 min 13 s (tt),
 28 min 57 s (ss_cold), 30 min 31 s (ff_hot), 27 min 21 s (sf_hot) and 27 min 57 s (fs_cold) in the
 CI run, the five corners side by side. Outside CI, once: the checkerboard at sf, 1.08 V, -40 C
 (hardest write) and at fs, 1.08 V, 105 C (weakest read stability) gave 0 errors and 0 flips
@@ -108,5 +108,5 @@ runs `make check` and prints `signoff/pending`.
   `tests/`.
 - `signoff/`: `altsen.toml` (benches and cells), `altsen.limits.toml` (an exact copy of the locked
   limits), `pending` (every row not met and every part not yet built, with its reason).
-- `docs/design-notes.md` (each design failure met, its cause and fix) and `docs/review.md` (the
+- `doc/design-notes.md` (each design failure met, its cause and fix) and `doc/review.md` (the
   review findings and the run that closes each).
