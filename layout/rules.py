@@ -187,11 +187,13 @@ def worst_tie_distance(area, ties, radius, limit):
         else:
             low = middle
 
-    # Measure the corners of what is left exactly, the farthest and then the lowest x and y
+    # Measure the corners and centres of what is left exactly, keep the farthest, then lowest x, y
     near = near_ties(area, ties, high + 2)
-    corners = [(distance_to(point, near), point) for piece in beyond(area, ties, low).each()
-               for point in piece.each_point_hull()]
-    distance, place = min(corners, key=lambda c: (-c[0], c[1].x, c[1].y))
+    points = []
+    for piece in beyond(area, ties, low).each():
+        points += [piece.bbox().center()] + list(piece.each_point_hull())
+    distance, place = min(((distance_to(point, near), point) for point in points),
+                          key=lambda c: (-c[0], c[1].x, c[1].y))
     return distance, place
 
 
