@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Layers of the kit's own rule decks. N+ area is Activ outside pSD and nSD.block, in the
-# p-well (the layout's extent less NWell, PWell.block and the rim of DigiSub); a substrate
-# tie is Activ under pSD in that same p-well.
+# Take the layers as the kit's rule decks derive them. N+ is Activ outside pSD and nSD.block in the
+# p-well, which is the cell's extent less NWell, PWell.block and the rim of DigiSub, and a
+# substrate tie is Activ under pSD in the p-well.
 LAYERS = {
     "Activ": (1, 0),
     "nSD.block": (7, 21),
@@ -36,7 +36,7 @@ WIDE_RULES += [(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6) for n in range(1, 6)]
 WIDE_RULES += [("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0)]
 
 # Round the halo's vertices outward so that it always covers the full 20 um. It then reaches at
-# most 2 nm further, below the kit's 5 nm grid.
+# most two database units further (2 nm), below the kit's 5 nm grid.
 CIRCLE_STEPS = 512
 
 
@@ -46,10 +46,6 @@ class CheckError(Exception):
 
 def report(message):
     print(f"rules: {message}", flush=True)
-
-
-def um(value, dbu):
-    return value * dbu
 
 
 def point_text(x, y):
@@ -223,7 +219,7 @@ def check_lu_b(regions, extent, dbu):
     violations.sort(key=lambda v: (-(v[0] if v[0] is not None else math.inf), v[1].x, v[1].y))
     lines = []
     for distance, place in violations:
-        where = point_text(um(place.x, dbu), um(place.y, dbu))
+        where = point_text(place.x * dbu, place.y * dbu)
         if distance is None:
             lines.append(f"LU.b  N+ at {where} has no substrate tie in reach")
         else:
@@ -255,15 +251,16 @@ def check_wide_rule(metal, rule, dbu):
         first, second = pair.first, pair.second
         mid = db.Point((first.p1.x + first.p2.x + second.p1.x + second.p2.x) // 4,
                        (first.p1.y + first.p2.y + second.p1.y + second.p2.y) // 4)
-        index = next((i for i, gap in enumerate(gaps) if gap.inside(mid)), -1 - len(worst))
+        inside = [i for i, gap in enumerate(gaps) if gap.inside(mid)]
+        owner = inside[0] if inside else (mid.x, mid.y)
         key = (pair.distance(), mid.x, mid.y)
-        if index not in worst or key < worst[index]:
-            worst[index] = key
+        if owner not in worst or key < worst[owner]:
+            worst[owner] = key
 
     lines = []
     for distance, x, y in sorted(worst.values()):
-        lines.append(f"{name}  {layer} space {um(distance, dbu):.3f} um < {space:.3f} um beside a "
-                     f"line wider than {width:.3f} um at {point_text(um(x, dbu), um(y, dbu))}")
+        lines.append(f"{name}  {layer} space {distance * dbu:.3f} um < {space:.3f} um beside a "
+                     f"line wider than {width:.3f} um at {point_text(x * dbu, y * dbu)}")
     return lines
 
 

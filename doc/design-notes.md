@@ -296,3 +296,77 @@ Checked, not a failure:
   with inputs valid only from 0.5 ns before CLK to 0.1 ns after it and a write of the complement to
   another word on either side, were all right at every corner (CI run of 5ffe576, schematic): the
   changed inputs reached the latches only after they had closed.
+
+## Layout rules script
+
+`layout/rules.py` measures two of the kit's layout rules on a GDS, beside the kit's own DRC that
+`signoff` runs. You run it as `python3 layout/rules.py GDS [--top CELL]`. It flattens the top cell,
+reports its progress, prints every violation with its worst place in um, and ends with two figure
+lines, `lu_b_violations = N` and `wide_spacing_violations = N`.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | Both figures are zero |
+| 1 | At least one violation |
+| 2 | The check could not run: missing or unreadable file, missing top cell, several top cells and no `--top`, or none of Activ and Metal1 to TopMetal2 in the cell |
+
+### LU.b
+
+Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. The layers
+follow the kit's rule decks. The p-well is the cell's extent less NWell (31/0), PWell.block (46/21)
+and a one-unit rim along the edge of DigiSub (60/0). N+ is Activ (1/0) outside pSD (14/0) and
+nSD.block (7/21), in the p-well, and a substrate tie is Activ under pSD in the p-well. Each tie is
+grown by a 512-sided polygon that never falls inside the 20 um circle and reaches at most two
+database units (2 nm) beyond it. Every merged N+ area with a part outside the grown ties is one
+violation. Its worst place is found by growing the ties further until nothing is left, and the
+distance printed is measured exactly from that point.
+
+### Wide-line spacing
+
+A line is wide where it is still present after it is shrunk and grown again by half the width
+below, so that only parts strictly wider count. The space between a wide line and any other metal
+on the same layer is checked where the two edges face each other over a run strictly longer than
+the run below.
+
+| Rule | Layers | Line wider than (um) | Run above (um) | Space at least (um) |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 | 1 | 0.22 |
+| M2.e to M5.e | Metal2 to Metal5 | 0.39 | 1 | 0.24 |
+| M1.f to M5.f | Metal1 to Metal5 | 10 | 10 | 0.6 |
+| TM2.bR | TopMetal2 | 5 | 50 | 5 |
+
+Edge pairs of one rule whose gaps touch count as one violation, and its worst place is the middle
+of its narrowest pair. A gap that breaks both the .e and the .f rule of a layer counts once under each.
+
+### Differences from the kit's rule decks
+
+The script checks the rules as the project states them, which is stricter than the kit's decks in
+three places. The kit's `run_drc.py` was run on one thread with the tables latchup, metal1, metaln
+and topmetal2 on `rules_clean`, `rules_lu_b_far` and `rules_lu_b_between`, and without latchup on
+every wide-line case:
+- The kit's LU.b flags only an N+ area that lies wholly beyond 20 um of every tie, so it passes the
+  N+ areas of `rules_lu_b_far` and `rules_lu_b_between`, which the script fails.
+- The kit's wide-line checks keep KLayout's default shielding, under which a wide line's own edges
+  hide a wide neighbour. The kit missed the two 11 um Metal2 lines of `rules_m2_very_wide`, and two 0.35 um
+  Metal1 lines 0.21 um apart in a layout made for the comparison, while it caught every wide line
+  beside a narrow one. The script turns shielding off for this reason.
+- The kit's TM2.bR is a recommended rule, skipped with `--no_recommended`, and not checked inside
+  IND (27/0). The script checks it everywhere.
+
+On every other case the kit's result and the script's were the same.
+
+### Tests
+
+`tests/test_layout_rules.py` (pytest, about 7 s) writes each case of `tests/cases/rules_*.txt` as a
+temporary GDS and runs the script on it twice, with the shapes in file order and reversed, and
+the two results must be equal. A case file has one `top CELL` line and one rectangle a line
+(`LAYER X1 Y1 X2 Y2` in um) with `#` comments. The layer names are Activ, pSD, nSD.block, NWell,
+PWell.block, DigiSub, Metal1 to Metal5 and TopMetal2. The cases are a clean layout with every rule met exactly at its limit (N+ 20 um
+from a tie, straight and on a 12/16 diagonal), N+ 20.5 um from a tie, N+ between two ties whose
+middle is 20.5 um from both, each wide-line rule broken once, a 0.29 um and a 0.31 um line at
+0.21 um, runs of 0.9 and 1.1 um at 0.21 um, a neighbour that steps from 0.21 to 0.20 um, a layout
+with none of the needed layers, a missing file, a missing top cell and a garbled case file.
+
+On the kit's `sg13g2_stdcell.gds` with `--top sg13g2_dfrbp_1` the script found 8 N+ areas and one
+substrate tie, no violations, and ran in 0.3 s. On the kit's `RM_IHPSG13_1P_256x16_c2_bm_bist.gds`
+(237 x 119 um, 1704 N+ areas, 413 ties) it found none either, in 3.9 s on one core.
