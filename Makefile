@@ -8,7 +8,7 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks typical test check clean pdk_root
+.PHONY: all ctrl decks typical test check clean pdk_root deps tools
 
 # Everything that the benches need, from source.
 all: ctrl decks
@@ -20,14 +20,27 @@ decks:
 
 # The macro at the typical corner: writes two words and reads them eight times; prints the access
 # time, the wrong bits read and the timing chain's margins.
-typical: all
-	signoff sim signoff/altsen.toml access --corner tt
+typical: tools all
+	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 4 minutes"
+	@start=$$(date +%s); signoff sim signoff/altsen.toml access --corner tt && \
+	  echo "make typical: done in $$(( $$(date +%s) - start )) s"
+
+# Python packages of the tests and measurements, installed with pip where missing.
+deps:
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || { \
+	  echo "make: installing pytest and numpy with pip"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy; }
+
+# Tools of the machine that the benches need; a missing one stops here.
+tools: pdk_root
+	@for tool in ngspice yosys signoff klayout; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
 
 # Every test: the known-answer tests, then the whole sign-off run (its last line is the verdict).
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: tools all test
 	signoff run signoff/altsen.toml
 
 # Controller: Yosys on the typical Liberty, then the gate netlist as one SPICE subcircuit on the

@@ -1,19 +1,4 @@
-* csa: four-PMOS current-mode sense amplifier of one Altsen bit, after the cross-coupled current
-* conveyor of "A 1.26 ns access time current-mode sense amplifier design for SRAMs" (sections 2.1 and
-* 2.2), here in PMOS with sources on the data lines and the loop gain held below one.
-* M1/M2 cross-coupled, sources on DL/DLB, drains SO/SOB; M3/M4 diode-connected from SO/SOB to the
-* enable node X; MEN pulls X to VSS while SE is high. The loop DL-M1-SOB-M4-X-M3-SO-M2-DLB keeps DL
-* and DLB at nearly one voltage, so the cell current on one line flows into the csa rather than the
-* clamps, and SO-SOB is the current difference over gm(M3).
-* Loop gain: M5/M6 are diodes from DL/DLB into SO/SOB, a bleed beside M1/M2 that flows only while
-* the enable is on (SE). With W3 = W1 + W5 one side runs at one current density, so gm scales with
-* width in any inversion and A = gm1/(gm3 + gm5) = 1/(1 + 2 W5/W1) = 0.88 by width; 0.91 at the read
-* operating point at ss_cold (csa_op). A current ratio, so it holds where the quad runs near
-* threshold (R2); below one it cannot latch.
-* Headroom (R1): VDD - clamp - mux - enable = Vsg(M1) + Vsg(M3). L = 0.3 um is past the short-channel
-* rise of |Vth| (0.47 V at 0.2 um, 0.45 V at 0.3 um, ss_cold, hand run of one device) and keeps the
-* gate capacitance per current low (it grows with L squared).
-* Matched devices are separate instances (never m=), so that each draws its own mismatch.
+* csa: current-mode sense amplifier of one bit
 .subckt csa DL DLB SE SO SOB VDD VSS
 * M1/M2: 43/0.3, 8 fingers: with M5 about 50 uA a side at ss_cold, about 1.5 cell currents
 * (csa_op); 12.9 um2 each for the R5 share of the pair
@@ -27,11 +12,14 @@ XM3 X X SO  SO  sg13_lv_pmos w=46u l=0.3u ng=8
 XM4 X X SOB SOB sg13_lv_pmos w=46u l=0.3u ng=8
 * enable: 10/0.13, 4 fingers: 6 mV at ss_cold, 19 mV at tt (csa_op)
 XMEN X SE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
-* SO/SOB equaliser while SE is low: 2.0/0.13
-XMEQ SO SE SOB VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
+* equalise SO/SOB while SE is low: 6/0.13. With X floating, M1/M2 alone form a latch that
+* regenerates the last read's difference; a 2/0.13 device left 85 mV at ss_cold.
+XMEQ SO SE SOB VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * estimated n-well capacitance of M3/M4 (wells tied to SO/SOB; no layout yet): a well of about
 * 45 um2 and 27 um of edge at about 0.05 fF/um2 and 0.36 fF/um (the kit's deep-n-well junction
 * figures, reverse biased by about 0.5 V)
 CW3 SO  VSS 12f
 CW4 SOB VSS 12f
+* estimated wire of X, about 15 um across the quad
+XCWX X VSS cparasitic c=3f
 .ends csa

@@ -152,8 +152,9 @@ nearly one voltage, so a cell's current flows into the csa rather than into its 
 the current difference over gm(M3). The loop gain is set by bleed diodes M5/M6 from DL/DLB into
 SO/SOB (W5/W1 = 0.07), with W3 = W1 + W5 so that each side runs at one current density and the gain
 is a width and current ratio, 1/(1 + 2 W5/W1), in any inversion (R2). The restore is an NMOS pair on
-SO/SOB with PMOS diode and cross-coupled loads (k = 0.6, gain about 10, below regeneration), a second
-stage into one node B, a transmission-gate latch on LAT and an output buffer.
+SO/SOB with PMOS diode and cross-coupled loads (k = 0.7, gain about 9, below regeneration), a second
+stage into one node B, a transmission-gate latch on LAT and an output buffer. The tables below
+describe the first cut; "Second cut" further down gives what changed and why.
 
 Operating point, benches/csa_op.sp (read of a 1 on column 0, row 0):
 
@@ -257,6 +258,54 @@ Open:
   a read, against shares of 2 pJ and 0.5 pJ a cycle (estimates from these currents; the power bench
   is the judge). The restore's stage-1 tail (1.5/0.5 at full Vgs) is the first lever.
 
+
+### Second cut (review F1)
+
+The first cut read at ss_cold in 2.896 ns (CI run of 5ffe576), and the access bench's waveforms of
+group 0 showed three causes. Hand run: the access deck cut to 46 ns, every inner net of group 0
+saved, read of 1010 after 0101 at the CLK edge of 38 ns, schematic.
+
+| At ss_cold, read at 38 ns (CLK + ns) | First cut | Second cut |
+|---|---|---|
+| SO - SOB when SE rises | +85 mV (the last read's direction) | +0.5 mV |
+| SE 50% / 10-90% | +0.75 / 0.54 ns | +0.77 / 0.34 ns (see below) |
+| SO - SOB at +1.0 / +1.5 / +2.0 | +55 / +6.5 / -10.9 mV | -3 / -15 / -22 mV |
+| A1, A2 when SE rises | 0.02 V (held at VSS) | 0.68 V, equal |
+| B | jumps to 0.7 V at +1.0, wanders 0.45 to 0.7 V until +2.3 | rises once, crosses 0.54 V at +1.5 |
+| L | reverses twice | falls once |
+| last Q crossing, bits 0 and 2 / bits 1 and 3 | +2.885 / +2.785 | +2.249 / +1.944 |
+
+The second-cut column is from a hand run whose controller netlist had the SE driver doubled (two
+inv_8 from a nand2_2), standing in for the controller's own sharper SE; without it SE took 1.0 ns
+and the read 2.319 ns.
+
+Causes and fixes:
+- SO/SOB kept the last read's difference. With SE low, X floats and M3/M4 carry nothing, so
+  M1/M2 alone form a latch on SO/SOB that regenerates the last difference, and the 2/0.13
+  equaliser, at 0.6 V of Vsg, could not undo it in 4 ns. Fix: a 6/0.13 equaliser, 2 fingers.
+- The restore's stage 1 tracked SO/SOB with a time constant near 1 ns. Its loads (6/0.5 and
+  3.6/0.5) and the 32/0.5 pair's drain and Miller capacitance put about 100 fF on A1/A2, driven by
+  loads in weak inversion. In a restore-only bench (SO/SOB from stiff sources reversing 20 mV,
+  ss_cold) B crossed 0.97 ns after the reversal. Fix: loads at L = 0.4 (8/0.4 diodes, 5.6/0.4
+  cross-coupled, k = 0.7) and a 4/0.5 tail; 0.67 ns in the same bench, both directions.
+- B jumped when SE rose. A1/A2 rested at VSS, so both stage-2 PMOS started fully on. Fix: the loads'
+  header is gone and A1/A2 are equalised by a PMOS while SE is low; with no tail current they rest
+  near VDD, stage 2 starts off, and B leaves VSS only when the pair pulls one side down.
+- Reads of 0 were slower than reads of 1 (B starts low and must rise to the next inverter's
+  threshold). Fix: a 2/0.45 mirror, so that at balance B sits at that threshold; in the restore-only
+  bench B then rises and falls 0.672 ns after the reversal, against 0.803 and 0.723 ns with 6/0.45.
+
+What was tried and dropped, each in the restore-only bench or the restore's offset bench (a DC sweep
+of SO - SOB with the kit's mismatch section, 20 or 30 seeds, ss_cold; hand runs):
+- Loads at L = 0.2 (4/0.2 and 2.8/0.2) with a 6/0.13 tail: 0.40 ns, but 2.1 mV of restore offset,
+  and 1.23 mA a bit at tt. In the whole sensing path (sa_offset, 40 seeds) the offset was 0.101 of
+  the cell current, over the row.
+- A 64/0.5 pair with a 6/0.13 tail: offset 0.0818 of the cell current (sa_offset, 40 seeds), 0.53 ns,
+  but 1.30 mA a bit at tt, and the power bench at tt gave 2.53 mW against 2.0. With a 3/0.5 tail it
+  drew 456 uA and gave 1.68 mW, at 0.91 ns. The 4/0.5 tail, 580 uA at tt, is the compromise.
+- A longer input pair of the same area (24/1, 16/1.5): slower at equal current (0.86 and 1.07 ns).
+- The csa enabled from CLK rather than with WL (SE 0.25 ns earlier): the read moved by under 20 ps,
+  since SO/SOB's common mode was not what held the signal back.
 
 ## Whole macro
 
