@@ -138,6 +138,18 @@ Open items, each from a hand run in the worker's folder, schematic:
 - Yosys maps on the typical Liberty only; the chain's order is not timed by STA (R4): only these
   transistor runs show it.
 
+## Bitcell
+
+`spice/bitcell.sp` is two equal halves, an inverter with its access device each, so that the
+noise-margin bench opens the loop on the very devices that the array uses. Node q faces BL, and a
+stored 1 is q high; reading a 1, qb is low and the cell sinks current from BLB. Every device is at
+minimum L (0.13 um), because in this kit Vth falls as L grows and a longer L would leak more (R7).
+Junction areas: each access device shares its bitline contact with the cell above or below, so the
+bitline diffusion is half a contacted region (0.17 um long) a cell; the inner diffusion between
+access and pull-down devices is shared, uncontacted (0.20 um long), and split between them. Read
+current with the bitlines 40 mV below VDD (hand runs, schematic): 61 uA at tt, 33 uA at ss_cold,
+50 uA at fs_cold, 86 uA at ff_hot.
+
 ## Sensing path
 
 Blocks: `spice/precharge.sp`, `spice/colmux4.sp`, `spice/csa.sp`, `spice/restore.sp`; benches
@@ -155,6 +167,17 @@ is a width and current ratio, 1/(1 + 2 W5/W1), in any inversion (R2). The restor
 SO/SOB with PMOS diode and cross-coupled loads (k = 0.7, gain about 9, below regeneration), a second
 stage into one node B, a transmission-gate latch on LAT and an output buffer. The tables below
 describe the first cut; "Second cut" further down gives what changed and why.
+
+Column circuits. While PCHB is low the bitlines are precharged and equalised to VDD, and a
+written line comes back from 0 V. While CLMPB is low two PMOS clamps hold the lines near VDD and
+feed the cell current and the csa's bias through the mux; they are off (CLMPB high) while writing.
+A clamp is a triode PMOS with its gate at 0 V, so its resistance (about 2.5 kohm um at 30 mV, a hand
+run of one device) hardly moves with the corner while the csa's bias does: the drop grows at the
+fast corners (about 0.1 V at tt, 0.17 V at ff_hot), and the bitlines read lower there. The mux
+opens all four columns during precharge and only the selected one after. Reading, the lines sit
+near VDD, where the mux's NMOS is off and its PMOS alone carries the current; writing, the NMOS
+passes the write driver's low. WD high pulls DL low (writes a 0) and WDB high pulls DLB low (writes
+a 1), while the precharge and the mux hold the other line high.
 
 Operating point, benches/csa_op.sp (read of a 1 on column 0, row 0):
 
