@@ -8,7 +8,7 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks typical test check clean pdk_root deps tools
+.PHONY: all ctrl decks typical test check clean pdk_root deps tools access-mismatch
 
 # Everything that the benches need, from source.
 all: ctrl decks
@@ -24,6 +24,11 @@ typical: tools all
 	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 4 minutes"
 	@start=$$(date +%s); signoff sim signoff/altsen.toml access --corner tt && \
 	  echo "make typical: done in $$(( $$(date +%s) - start )) s"
+
+# The access bench at ss_cold with 10 fixed mismatch seeds, outside CI (about 15 minutes on 4 cores):
+# every sample's access and wrong bits are in build/signoff/access-mismatch/spec/values.csv.
+access-mismatch: tools all
+	signoff sim signoff/altsen.toml access --corner ss_cold --samples 10 -j 4 --out $(BUILD)/signoff/access-mismatch
 
 # Python packages of the tests and measurements, installed with pip where missing.
 deps:

@@ -108,5 +108,5 @@ runs `make check` and prints `signoff/pending`.
   `tests/`.
 - `signoff/`: `altsen.toml` (benches and cells), `altsen.limits.toml` (an exact copy of the locked
   limits), `pending` (every row not met and every part not yet built, with its reason).
-- `doc/design-notes.md` (each design failure met, its cause and fix) and `doc/review.md` (the
+- `doc/design-notes.md` (each design failure met, its cause and fix) and `doc/design_review.rst` (the
   review findings and the run that closes each).
