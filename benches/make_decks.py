@@ -18,9 +18,11 @@ PERIOD = 8.0      # ns, 125 MHz
 FIRST = 6.0       # ns: the first rising edge, after a CLK-low phase that opens the input latches
 EDGE = 0.1        # ns, rise and fall of every bench source
 SETUP = 0.5       # ns: inputs valid this long before the rising edge in the windowed reads
-HOLD = 0.1        # ns: and this long after it; no longer than the fastest clock-to-Q of a kit
-                  # flip-flop (sg13g2_dfrbp_1, fast Liberty at 1.32 V -40 C: 0.119 ns at its
-                  # smallest load and slew), so a processor's flip-flops on the same clock can drive it
+HOLD = 0.1        # ns: and this long after it at the macro's pins; no longer than the fastest
+                  # clock-to-Q of a kit flip-flop (sg13g2_dfrbp_1, fast Liberty at 1.32 V -40 C:
+                  # 0.119 ns at its smallest load and slew), so a processor's flip-flops on the same
+                  # clock can drive it
+BUFFER_SKEW = 0.003  # ns: the latest input buffer (sg13g2_buf_1) minus the CLK buffer (buf_8), 50% to 50%
 WORDS = 64
 
 
@@ -68,7 +70,7 @@ class Stimulus:
                 junk = (word ^ 0b101010, 0b1111 ^ data, 1)
                 put(max(0.0, rise(k) - PERIOD / 2), *junk)
                 put(rise(k) - SETUP - EDGE, word, data, we)
-                put(rise(k) + HOLD, *junk)
+                put(rise(k) + HOLD - BUFFER_SKEW, *junk)
             else:
                 put(max(0.0, rise(k) - PERIOD / 2), word, data, we)
         return waves
@@ -80,8 +82,8 @@ def pwl(points, name):
     out.append("0 %s" % ("{vdd}" if level else "0"))
     for t, new in points:
         if new != level:
-            out.append("%.4gn %s" % (t, "{vdd}" if level else "0"))
-            out.append("%.4gn %s" % (t + EDGE, "{vdd}" if new else "0"))
+            out.append("%.6gn %s" % (t, "{vdd}" if level else "0"))
+            out.append("%.6gn %s" % (t + EDGE, "{vdd}" if new else "0"))
             level = new
     body = " ".join(out)
     return "V%s %ss 0 PWL(%s)" % (name, name.lower(), body)
@@ -93,7 +95,7 @@ def clock(cycles, end):
         t = rise(k)
         if t > end:
             break
-        points += ["%.4gn 0" % t, "%.4gn {vdd}" % (t + EDGE), "%.4gn {vdd}" % (t + PERIOD / 2), "%.4gn 0" % (t + PERIOD / 2 + EDGE)]
+        points += ["%.6gn 0" % t, "%.6gn {vdd}" % (t + EDGE), "%.6gn {vdd}" % (t + PERIOD / 2), "%.6gn 0" % (t + PERIOD / 2 + EDGE)]
     return "VCLK clks 0 PWL(%s)" % " ".join(points)
 
 
@@ -121,7 +123,7 @@ def drivers(stim, core=False):
     """Bench sources, buffers on the bench supply VDDB, the macro, and its loads."""
     lines = ["* supplies: the macro's own, and the bench drivers' and loads' apart (review R7)"]
     if core:
-        lines += ["VDDC vddc 0 {vdd}", "VDDA vdda 0 {vdd}"]
+        lines += ["VDDC vddc 0 {vdd}", "VDDA vdda 0 {vdd}", "VDDP vddp 0 {vdd}"]
     else:
         lines += ["VDD vdd 0 {vdd}"]
     lines += ["VDDB vddb 0 {vdd}", "", "* inputs from PWL sources with 100 ps edges, through kit buffers"]
@@ -133,7 +135,7 @@ def drivers(stim, core=False):
     pins = "clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we q0 q1 q2 q3"
     lines += ["", "* the macro"]
     if core:
-        lines.append("XMAC %s vddc vdda 0 altsen_core" % pins)
+        lines.append("XMAC %s vddc vdda vddp 0 altsen_core" % pins)
     else:
         lines.append("XMAC %s vdd 0 altsen" % pins)
     lines += ["", "* each Q into the next stage: one sg13g2_dfrbp_1 D input and 20 fF of estimated wire"]
@@ -173,7 +175,7 @@ SOLVER = ".options method=gear reltol=1e-3 klu"
 
 
 def tran(end):
-    return ".tran 20p %.4gn 0 0.2n" % end
+    return ".tran 20p %.6gn 0 0.2n" % end
 
 
 def options(stim, saves):
@@ -194,7 +196,7 @@ def read_checks(stim, prefix="r"):
         t = rise(k) + PERIOD - 0.5
         for i, bit in enumerate(bits(data, 4)):
             name = "%s%d_%d" % (prefix, k, i)
-            lines.append("meas tran %s find v(q%d) at=%.4gn" % (name, i, t))
+            lines.append("meas tran %s find v(q%d) at=%.6gn" % (name, i, t))
             lines.append("let errors = errors + (%s %s vhalf)" % (name, "lt" if bit else "gt"))
     return lines
 
@@ -204,16 +206,18 @@ def access_deck():
     d0, d1 = 0b0101, 0b1010
     cycles = [("w", w0, d0), ("w", w1, d1),
               ("r", w0, d0), ("r", w0, d0), ("r", w1, d1), ("r", w0, d0),
-              ("r", w1, d1), ("r", w0, d0), ("r", w1, d1), ("r", w1, d1)]
+              ("r", w1, d1), ("r", w0, d0), ("r", w1, d1), ("r", w0, d0)]
     stim = Stimulus(cycles, windowed=range(6, 10))
     about = [
         "access: read access of the whole macro on transistors, CLK pin to the last 50% crossing of Q.",
         "Writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same value",
         "twice and opposite values back to back (review R3), so each bit moves both ways. Every other cell",
         "of those columns starts at the complement of the word read, so the idle cells' leakage opposes",
-        "the read. Reads 6 to 9 have their inputs valid only from 0.5 ns before CLK to 0.1 ns after it, and",
-        "a write of the complement to word 62 or 63 on either side (second review, case 3).",
-        "meas/access.py prints access_ns, read_errors and the timing chain's margins (review R4).",
+        "the read. Reads 6 to 9 have their inputs valid only from 0.5 ns before CLK to 0.1 ns after the CLK",
+        "pin's 50% rise, at the macro's pins, and a write of the complement to word 62 or 63 on either side",
+        "(second review, case 3); reads 8 and 9 return opposite words, so a late-latched WE would show.",
+        "meas/access.py prints access_ns, read_errors, the timing chain's margins (review R4), the",
+        "unselected columns' CSB and CS margins to WL and WD, and the rise of SE.",
     ]
 
     def start(row, col):
@@ -226,31 +230,44 @@ def access_deck():
 
     lines = header("Altsen access bench", about) + drivers(stim)
     lines += ["", "* cell states at the start"] + initial_cells(start)
-    saves = ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xmac.xcore.wl5)", "v(xmac.xcore.lat)", "v(xmac.xcore.pchb)"]
+    inner = ["wl5", "lat", "pchb", "se", "wd0", "wdb0"] + ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)]
+    saves = ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"] + ["v(xmac.xcore.%s)" % n for n in inner]
     lines += options(stim, saves)
-    reads = ["%.4g %s" % (rise(k), format(data, "04b")) for k, (kind, word, data) in enumerate(cycles) if kind == "r"]
+    reads = ["%.6g %s" % (rise(k), format(data, "04b")) for k, (kind, word, data) in enumerate(cycles) if kind == "r"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xmac.xcore.wl5) v(xmac.xcore.lat) v(xmac.xcore.pchb)",
+              "wrdata access.txt " + " ".join(saves),
               ".endc", "", "* reads (CLK rising edge in ns, expected word q3..q0) for meas/access.py:",
               *("* read " + line for line in reads), ".end"]
     return "\n".join(lines) + "\n", "\n".join(reads) + "\n"
 
 
-def checkerboard_deck():
-    extra = [(0, 0b0001), (21, 0b0010), (42, 0b0100), (63, 0b1000)]
+# Walking-address tail: word 0 and the six words one address bit away from it, each with its own
+# data, so that a stuck or doubly selected address bit and any swap of two data bits change a word
+# read back (tests/test_checkerboard_replay.py replays the deck against planted faults).
+TAIL = [(0, 0b0000), (1, 0b0001), (2, 0b0010), (4, 0b0100), (8, 0b1000), (16, 0b0011), (32, 0b0110)]
+
+
+def checkerboard_cycles():
+    """(cycles, index of the first tail cycle): checkerboard writes and reads, then the tail."""
     cycles = [("w", w, 0b1111 * checker_bit(w)) for w in range(WORDS)]
     cycles += [("r", w, 0b1111 * checker_bit(w)) for w in range(WORDS)]
-    flips_at = rise(len(cycles)) - 0.5
-    cycles += [("w", w, d) for w, d in extra] + [("r", w, d) for w, d in extra]
+    tail = len(cycles)
+    cycles += [("w", w, d) for w, d in TAIL] + [("r", w, d) for w, d in TAIL]
+    return cycles, tail
+
+
+def checkerboard_deck():
+    cycles, tail = checkerboard_cycles()
+    flips_at = rise(tail) - 0.5
     stim = Stimulus(cycles)
     about = [
         "checkerboard: the whole macro on transistors writes the checkerboard into all 64 words, reads",
-        "them back, then writes 0001, 0010, 0100 and 1000 to words 0, 21, 42 and 63 and reads those",
-        "(second review, case 1: every checkerboard word has four equal bits, so swapped data bits would",
-        "pass it). Every cell starts at the complement of its checkerboard value, so each write overwrites",
-        "the opposite value (second review, case 2). The address changes at the falling edge (review R4).",
-        "Prints errors (wrong bits read, all 68 reads) and flips (cells that differ from the checkerboard",
-        "after the 64 reads).",
+        "them back, then writes 0000 to word 0 and 0001, 0010, 0100, 1000, 0011, 0110 to words 1, 2, 4, 8,",
+        "16, 32 and reads all seven (a walking address: stuck or doubly selected address bits and swapped",
+        "data bits change a word read). Every cell starts at the complement of its checkerboard value, so",
+        "each write overwrites the opposite value (second review, case 2). The address changes at the",
+        "falling edge (review R4). Prints errors (wrong bits read, all 71 reads) and flips (cells that",
+        "differ from the checkerboard after the 64 reads).",
     ]
     lines = header("Altsen checkerboard bench", about) + drivers(stim)
     lines += ["", "* every cell starts at the complement of its checkerboard value"]
@@ -263,7 +280,7 @@ def checkerboard_deck():
     for r in range(16):
         for c in range(16):
             name = "c%d_%d" % (r, c)
-            lines.append("meas tran %s find v(%s) at=%.4gn" % (name, cell_node(r, c), flips_at))
+            lines.append("meas tran %s find v(%s) at=%.6gn" % (name, cell_node(r, c), flips_at))
             lines.append("let flips = flips + (%s %s vhalf)" % (name, "lt" if (r + c) % 2 else "gt"))
     lines += ["print errors", "print flips", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -285,7 +302,7 @@ def power_deck():
     lines = header("Altsen power bench", about) + drivers(stim)
     lines += ["", "* cells start in the checkerboard"] + initial_cells(lambda r, c: (r + c) % 2)
     lines += options(stim, ["i(vdd)", "v(vdd)"])
-    lines += [".meas tran idd avg i(vdd) from=%.4gn to=%.4gn" % (start, stop),
+    lines += [".meas tran idd avg i(vdd) from=%.6gn to=%.6gn" % (start, stop),
               ".meas tran power_mw param='-idd * vdd * 1e3'", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -295,8 +312,8 @@ def leakage_deck():
     stim = Stimulus(cycles)
     end = rise(1) + 60.0
     about = [
-        "leakage: the whole macro on transistors in standby, CLK held low after one read, on two",
-        "supply pins of one level (controller VDDC; array and column circuits VDDA), both at {vdd}; the",
+        "leakage: the whole macro on transistors in standby, CLK held low after one read, on three",
+        "supply pins of one level (controller VDDC, bitcells VDDA, column circuits VDDP), all at {vdd}; the",
         "bench drivers and loads are on VDDB (review R7). The idle current is the mean over the last 20 ns",
         "of a 60 ns low phase, from a transient (a failed operating point would leave latches unset).",
         "Cells start in the checkerboard.",
@@ -306,13 +323,15 @@ def leakage_deck():
     lines += [
         "",
         SOLVER,
-        ".save i(vddc) i(vdda)",
+        ".save i(vddc) i(vdda) i(vddp)",
         tran(end),
-        ".meas tran ictl avg i(vddc) from=%.4gn to=%.4gn" % (end - 20, end),
-        ".meas tran iarr avg i(vdda) from=%.4gn to=%.4gn" % (end - 20, end),
+        ".meas tran ictl avg i(vddc) from=%.6gn to=%.6gn" % (end - 20, end),
+        ".meas tran iarr avg i(vdda) from=%.6gn to=%.6gn" % (end - 20, end),
+        ".meas tran icol avg i(vddp) from=%.6gn to=%.6gn" % (end - 20, end),
         ".meas tran ctrl_leak_ua param='-ictl * 1e6'",
         ".meas tran array_leak_ua param='-iarr * 1e6'",
-        ".meas tran leak_na_per_bit param='-(ictl + iarr) * 1e9 / 256'",
+        ".meas tran column_leak_ua param='-icol * 1e6'",
+        ".meas tran leak_na_per_bit param='-(ictl + iarr + icol) * 1e9 / 256'",
         ".end",
     ]
     return "\n".join(lines) + "\n"

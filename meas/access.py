@@ -30,6 +30,18 @@ in which LAT rises too):
 - wl_fall_before_pchb_ns = min(PCHB fall - WL fall)
 A complete cycle in which WL or LAT rose and did not fall (or PCHB did not fall) prints the margin
 as 'failed' with the reason on stderr; the last cycle, cut off by the end of the data, is skipped.
+
+Column margins, where the file has any of csb0..csb3 or cs0..cs3 (then all four of that kind must
+be there), over the complete cycles in which WL rises and falls. A column is selected when its CSB
+is below 50% (CS above 50%) at WL's 50% fall; exactly one column must be. An unselected column is
+closed from the last time its CSB rose through vdd - 0.3 V (its CS fell through 0.3 V) before WL's
+fall, and must be past that level at WL's fall; a column past it since the start of the data
+counts as closed from the start.
+- csb_before_wl_ns = min(WL rise - the last unselected CSB closing), cs_before_wl_ns the same for CS
+- csb_before_wd_ns, cs_before_wd_ns: the same to the first 50% rise of WD or WDB (columns wd0, wdb0,
+  or either) in the cycles where one rises
+SE, where the file has se: se_rise_ns = max(10-90% rise time of SE), se_after_wl_ns = min(SE 50%
+rise - WL rise), over the cycles where both rise.
 """
 
 import argparse
@@ -151,6 +163,87 @@ def chain_margins(tab, t, clk_edges, half):
         margin(vals, bad, "wl_fall_before_pchb_ns")
 
 
+def last_cross_before(t, y, level, direction, before):
+    """Time of the last crossing of level in direction before the time before, or t[0] if y was past
+    the level all along; None if y is not past the level at that time."""
+    v = value_at(t, y, before)
+    if (v < level) if direction == "rise" else (v > level):
+        return None
+    ct, _ = crossings(t, y, level, direction)
+    ct = ct[ct < before]
+    return float(ct[-1]) if len(ct) else float(t[0])
+
+
+def column_margins(tab, t, clk_edges, vdd):
+    half = vdd / 2
+    if not tab.has("wl", r"wl\d*"):
+        return
+    wl_ev = cycle_events(t, clk_edges, tab.col("wl", r"wl\d*"), half)
+    enables = [tab.col(n) for n in ("wd0", "wdb0") if tab.has(n)]
+    en_rise = [crossings(t, y, half, "rise")[0] for y in enables]
+    kinds = (("csb", "rise", vdd - 0.3), ("cs", "fall", 0.3))
+    for kind, direction, level in kinds:
+        present = [tab.has("%s%d" % (kind, c)) for c in range(4)]
+        if not any(present):
+            continue
+        cols = [tab.col("%s%d" % (kind, c)) for c in range(4)]
+        to_wl, to_wd, bad = [], [], []
+        for start, end, complete, wr, wf in wl_ev:
+            if not complete or wr is None or wf is None:
+                continue
+            levels = [value_at(t, y, wf) for y in cols]
+            open_cols = [c for c, v in enumerate(levels) if (v < half) == (kind == "csb")]
+            if len(open_cols) != 1:
+                bad.append("cycle at %.3f ns: %d columns open at WL's fall" % (start / NS, len(open_cols)))
+                continue
+            closed = []
+            for c, y in enumerate(cols):
+                if c == open_cols[0]:
+                    continue
+                tc = last_cross_before(t, y, level, direction, wf)
+                if tc is None:
+                    bad.append("cycle at %.3f ns: %s%d not past %.3f V at WL's fall" % (start / NS, kind, c, level))
+                    break
+                closed.append(tc)
+            else:
+                last = max(closed)
+                to_wl.append(wr - last)
+                rises = [float(r[(r >= start) & (r < end)][0]) for r in en_rise if len(r[(r >= start) & (r < end)])]
+                if rises:
+                    to_wd.append(min(rises) - last)
+        margin(to_wl, bad, "%s_before_wl_ns" % kind)
+        if not enables:
+            note(PROG, "%s_before_wd_ns: no wd0 or wdb0 column" % kind)
+            emit("%s_before_wd_ns" % kind, None)
+        else:
+            margin(to_wd, bad, "%s_before_wd_ns" % kind)
+
+
+def se_figures(tab, t, clk_edges, vdd):
+    if not tab.has("se"):
+        return
+    se = tab.col("se")
+    wl_ev = cycle_events(t, clk_edges, tab.col("wl", r"wl\d*"), vdd / 2)
+    lo, mid, hi = (crossings(t, se, vdd * f, "rise")[0] for f in (0.1, 0.5, 0.9))
+    rise_times, after = [], []
+    for start, end, complete, wr, wf in wl_ev:
+        m = mid[(mid >= start) & (mid < end)]
+        if wr is None or not len(m):
+            continue
+        a = lo[(lo >= start) & (lo <= m[0])]
+        b = hi[(hi >= m[0]) & (hi < end)]
+        if not len(a) or not len(b):
+            continue
+        rise_times.append(b[0] - a[-1])
+        after.append(m[0] - wr)
+    if rise_times:
+        emit("se_rise_ns", max(rise_times) / NS)
+    else:
+        note(PROG, "se_rise_ns: SE never rose through 10, 50 and 90% in a cycle with WL")
+        emit("se_rise_ns", None)
+    margin(after, [], "se_after_wl_ns")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m meas.access", description=__doc__.split("\n")[0])
     ap.add_argument("file", help="wrdata file: time clk q0..q3 [wl lat pchb]")
@@ -221,6 +314,8 @@ def main(argv=None):
         emit("access_ns", worst[0] / NS)
     print("reads = %d" % len(reads))
     chain_margins(tab, t, clk_edges, half)
+    column_margins(tab, t, clk_edges, args.vdd)
+    se_figures(tab, t, clk_edges, args.vdd)
     return 0
 
 

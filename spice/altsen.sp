@@ -2,14 +2,16 @@
 * A level: included by decks after the blocks, the array and colgroup levels and the controller's
 * generated gate netlist (build/ctrl/altsen_ctrl.sp); never listed as a cell.
 * Word w = 4r + c, row r = A[5:2], column c = A[1:0]; bit i lives in group i, columns 4i..4i+3.
-* altsen_core has the controller's supply (VDDC) apart from the array and column circuits' (VDDA), so
-* that the leakage bench can measure them apart; altsen ties them to the one supply VDD.
+* altsen_core has three supply pins, the controller's (VDDC), the bitcells' (VDDA) and the column
+* circuits' (VDDP: precharge, mux, csa, restore), so that the leakage bench can measure them apart;
+* altsen ties them to the one supply VDD. The write drivers have no supply pin; their leakage, and the
+* bitcells' access-device leakage from the bitlines, flow through the precharge from VDDP.
 * Estimated wire loads of the top level (no layout yet), each with its basis:
 *  PCHB, CLMPB, SE, LAT: run across the four groups, about 70 um of Metal3 at about 0.2 fF/um: 14 fF;
 *  CS0..3, CSB0..3: the same run, 14 fF each;
 *  WD/WDB: from the controller's edge to the group's write driver, about 30 um: 6 fF each;
 *  WL: the wire along the row is in the array level; the driver's side adds nothing here.
-.subckt altsen_core CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDDC VDDA VSS
+.subckt altsen_core CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDDC VDDA VDDP VSS
 XCTRL CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 PCHB CLMPB SE LAT
@@ -18,13 +20,13 @@ XARR BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS array
 XG0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL0 DLB0 Q0 VDDA VSS colgroup
++ SE LAT DL0 DLB0 Q0 VDDP VSS colgroup
 XG1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL1 DLB1 Q1 VDDA VSS colgroup
++ SE LAT DL1 DLB1 Q1 VDDP VSS colgroup
 XG2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL2 DLB2 Q2 VDDA VSS colgroup
++ SE LAT DL2 DLB2 Q2 VDDP VSS colgroup
 XG3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE LAT DL3 DLB3 Q3 VDDA VSS colgroup
++ SE LAT DL3 DLB3 Q3 VDDP VSS colgroup
 XW0 DL0 DLB0 WD0 WDB0 VSS wdrv
 XW1 DL1 DLB1 WD1 WDB1 VSS wdrv
 XW2 DL2 DLB2 WD2 WDB2 VSS wdrv
@@ -53,5 +55,5 @@ CWWDB3 WDB3 VSS 6f
 .ends altsen_core
 
 .subckt altsen CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDD VSS
-XCORE CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDD VDD VSS altsen_core
+XCORE CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDD VDD VDD VSS altsen_core
 .ends altsen

@@ -47,12 +47,33 @@ def test_windowed_inputs_change_right_after_hold():
     # WE is 1 (a junk write) except from SETUP before the edge to HOLD after it
     times = [t for t, v in we if v == 0]
     assert any(abs(t - (edge - make_decks.SETUP - make_decks.EDGE)) < 1e-9 for t in times)
-    assert (edge + make_decks.HOLD, 1) in we
+    assert (edge + make_decks.HOLD - make_decks.BUFFER_SKEW, 1) in we
+
+
+def test_windowed_reads_alternate():
+    """Reads 8 and 9 of the access bench return opposite words, so a late WE would show."""
+    access, reads = make_decks.access_deck()
+    words = [line.split()[1] for line in reads.splitlines()]
+    assert len(words) == 8
+    assert int(words[-1], 2) == 0b1111 ^ int(words[-2], 2)
+
+
+def test_leakage_has_three_supplies():
+    deck = (ROOT / "benches" / "leakage.sp").read_text()
+    assert re.search(r"(?m)^XMAC .* vddc vdda vddp 0 altsen_core$", deck)
+    assert "leak_na_per_bit param='-(ictl + iarr + icol) * 1e9 / 256'" in deck
+
+
+def test_access_saves_columns():
+    deck = (ROOT / "benches" / "access.sp").read_text()
+    wrdata = re.search(r"(?m)^wrdata access.txt (.*)$", deck).group(1).split()
+    for name in ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)] + ["wd0", "wdb0", "se"]:
+        assert "v(xmac.xcore.%s)" % name in wrdata, name
 
 
 def test_checkerboard_counts_every_read_bit():
     deck = (ROOT / "benches" / "checkerboard.sp").read_text()
     reads = re.findall(r"(?m)^let errors = errors \+", deck)
     flips = re.findall(r"(?m)^let flips = flips \+", deck)
-    assert len(reads) == (64 + 4) * 4
+    assert len(reads) == (64 + 7) * 4
     assert len(flips) == 256

@@ -237,3 +237,123 @@ def test_bad_input_fails(tmp_path, case):
     assert rc != 0
     assert figs == {}
     assert "error" in err
+
+
+def ramps(init, events, t=T):
+    """Like wave, with (centre_ns, level, width_ns) ramps of any width."""
+    xs, ys, level = [t[0]], [init], init
+    for tc, new, width in sorted(events):
+        xs += [(tc - width / 2) * NS, (tc + width / 2) * NS]
+        ys += [level, new]
+        level = new
+    xs.append(t[-1])
+    ys.append(level)
+    return np.interp(t, xs, ys)
+
+
+SELECTED = [0, 1, 0, 1, 0]      # selected column in the cycle at each edge
+
+
+def columns(close, cs_close=None, writes=True, se=None):
+    """WL, WD0, WDB0, CSB0..3, CS0..3 and SE around the edges.
+
+    close[k][c]: time after edge k at which unselected column c reaches vdd - 0.3 V on CSB (and 0.3 V
+    on CS, unless cs_close gives its own); a 100 ps ramp reaches 75% of its swing 25 ps after its
+    centre. Every column opens again at edge + 5 ns. WL rises at edge + 0.40 ns and falls at + 4.50
+    ns; WD0 rises at 6.45 ns and WDB0 at 14.42 ns (writes in the first two cycles).
+    """
+    cs_close = cs_close or close
+    wl_ev = []
+    for e in EDGES:
+        wl_ev += [(e + 0.40, VDD), (e + 4.50, 0.0)]
+    cols = {"v(xmac.xcore.wl5)": wave(0.0, wl_ev)}
+    for c in range(4):
+        csb, cs = [], []
+        for k, e in enumerate(EDGES):
+            if c == SELECTED[k]:
+                continue
+            csb += [(e + close[k][c] - 0.025, VDD, 0.1), (e + 5.0, 0.0, 0.1)]
+            cs += [(e + cs_close[k][c] - 0.025, 0.0, 0.1), (e + 5.0, VDD, 0.1)]
+        cols["v(xmac.xcore.csb%d)" % c] = ramps(0.0, csb)
+        cols["v(xmac.xcore.cs%d)" % c] = ramps(VDD, cs)
+    if writes:
+        cols["v(xmac.xcore.wd0)"] = wave(0.0, [(6.45, VDD), (10.5, 0.0)])
+        cols["v(xmac.xcore.wdb0)"] = wave(0.0, [(14.42, VDD), (18.5, 0.0)])
+    if se:
+        ev = []
+        for k, (centre, width) in se.items():
+            ev += [(EDGES[k] + centre, VDD, width), (EDGES[k] + 4.6, 0.0, 0.1)]
+        cols["v(xmac.xcore.se)"] = ramps(0.0, ev)
+    return cols
+
+
+def uniform(x):
+    return [[x] * 4 for _ in EDGES]
+
+
+@pytest.mark.parametrize("cycle,column", [(0, 3), (3, 2)])
+def test_column_margins(tmp_path, cycle, column):
+    # the latest closing (0.30 ns) lies in the first or in the last complete cycle, on one column
+    close = uniform(0.10)
+    close[cycle][column] = 0.30
+    cs_close = uniform(0.12)
+    cs_close[3 - cycle][2] = 0.20
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=columns(close, cs_close)))
+    assert rc == 0, err
+    assert figs["csb_before_wl_ns"] == pytest.approx(0.40 - 0.30, abs=1e-3)
+    assert figs["cs_before_wl_ns"] == pytest.approx(0.40 - 0.20, abs=1e-3)
+    # writes: WD0 at 0.45 ns in cycle 0, WDB0 at 0.42 ns in cycle 1
+    wd_csb = min(0.45 - max(close[0][c] for c in (1, 2, 3)), 0.42 - max(close[1][c] for c in (0, 2, 3)))
+    wd_cs = min(0.45 - max(cs_close[0][c] for c in (1, 2, 3)), 0.42 - max(cs_close[1][c] for c in (0, 2, 3)))
+    assert figs["csb_before_wd_ns"] == pytest.approx(wd_csb, abs=1e-3)
+    assert figs["cs_before_wd_ns"] == pytest.approx(wd_cs, abs=1e-3)
+
+
+def test_column_margin_negative(tmp_path):
+    # column 2 passes 50% 10 ps before WL rises but reaches vdd - 0.3 V 15 ps after it: still open
+    close = uniform(0.10)
+    close[2][2] = 0.415
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=columns(close)))
+    assert rc == 0, err
+    assert figs["csb_before_wl_ns"] == pytest.approx(-0.015, abs=1e-3)
+    assert figs["cs_before_wl_ns"] == pytest.approx(-0.015, abs=1e-3)
+    assert figs["csb_before_wd_ns"] == pytest.approx(0.32, abs=1e-3)
+
+
+def test_column_never_closes(tmp_path):
+    # column 3 stays low through the cycle at 14 ns: two columns open
+    extra = columns(uniform(0.10))
+    csb3 = extra["v(xmac.xcore.csb3)"]
+    csb3[(T > 14e-9) & (T < 19e-9)] = 0.0
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=extra))
+    assert rc == 0, err
+    assert figs["csb_before_wl_ns"] == "failed"
+    assert "2 columns open" in err
+
+
+def test_column_missing_fails(tmp_path):
+    extra = columns(uniform(0.10))
+    del extra["v(xmac.xcore.csb2)"]
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=extra))
+    assert rc != 0
+    assert "csb2" in err
+
+
+def test_column_margin_needs_write_enable(tmp_path):
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=columns(uniform(0.10), writes=False)))
+    assert rc == 0, err
+    assert figs["csb_before_wl_ns"] == pytest.approx(0.30, abs=1e-3)
+    assert figs["csb_before_wd_ns"] == "failed"
+
+
+@pytest.mark.parametrize("first,last,rise,after", [
+    ((0.45, 0.25), (0.48, 0.10), 0.25, 0.05),    # slowest edge in the first read cycle
+    ((0.45, 0.10), (0.42, 0.25), 0.25, 0.02),    # slowest edge in the last, SE first after WL there
+])
+def test_se_figures(tmp_path, first, last, rise, after):
+    # a linear ramp of width w crosses 10% and 90% 0.8 w apart
+    extra = columns(uniform(0.10), se={1: first, 3: last})
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=extra))
+    assert rc == 0, err
+    assert figs["se_rise_ns"] == pytest.approx(0.8 * rise, abs=1e-3)
+    assert figs["se_after_wl_ns"] == pytest.approx(after, abs=1e-3)
