@@ -22,7 +22,7 @@ HOLD = 0.1        # ns: and this long after it at the macro's pins; no longer th
                   # clock-to-Q of a kit flip-flop (sg13g2_dfrbp_1, fast Liberty at 1.32 V -40 C:
                   # 0.119 ns at its smallest load and slew), so a processor's flip-flops on the same
                   # clock can drive it
-BUFFER_SKEW = 0.003  # ns: the latest input buffer (sg13g2_buf_1) minus the CLK buffer (buf_8), 50% to 50%
+BUFFER_SKEW = 0.006  # ns: the slowest input buffer (buf_1) less the CLK buffer (buf_8), 50% to 50%
 WORDS = 64
 
 

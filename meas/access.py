@@ -28,6 +28,7 @@ in which LAT rises too):
 - lat_after_wl_ns = min(LAT rise - WL rise)
 - lat_fall_before_wl_ns = min(WL fall - LAT fall)
 - wl_fall_before_pchb_ns = min(PCHB fall - WL fall)
+- clk_to_wl_ns = max(WL rise - CLK edge)
 A complete cycle in which WL or LAT rose and did not fall (or PCHB did not fall) prints the margin
 as 'failed' with the reason on stderr; the last cycle, cut off by the end of the data, is skipped.
 
@@ -128,6 +129,12 @@ def chain_margins(tab, t, clk_edges, half):
         return
     wl = tab.col("wl", r"wl\d*")
     wl_ev = cycle_events(t, clk_edges, wl, half)
+    delays = [wr - s for s, e, complete, wr, wf in wl_ev if wr is not None]
+    if delays:
+        emit("clk_to_wl_ns", max(delays) / NS)
+    else:
+        note(PROG, "clk_to_wl_ns: WL never rose")
+        emit("clk_to_wl_ns", None)
     if tab.has("lat"):
         lat = tab.col("lat")
         lat_ev = cycle_events(t, clk_edges, lat, half)

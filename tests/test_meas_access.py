@@ -177,6 +177,21 @@ def test_chain_margins(tmp_path):
     assert figs["lat_after_wl_ns"] == pytest.approx(0.35, abs=1e-3)
     assert figs["lat_fall_before_wl_ns"] == pytest.approx(0.15, abs=1e-3)
     assert figs["wl_fall_before_pchb_ns"] == pytest.approx(0.25, abs=1e-3)
+    assert figs["clk_to_wl_ns"] == pytest.approx(0.40, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_clk_to_wl_worst(tmp_path, slow):
+    # WL rises 0.40 ns after each edge, and 0.55 ns after the first or the fourth
+    extra = chain(lat_after=[None, 0.5, 0.5, 0.5, 0.5], lat_fall=[None, 0.3, 0.3, 0.3, 0.3],
+                  pchb_after=[0.3] * 5)
+    wl_ev = []
+    for k, e in enumerate(EDGES):
+        wl_ev += [(e + (0.55 if k == slow else 0.40), VDD), (e + 4.50, 0.0)]
+    extra["v(xmac.xcore.wl5)"] = wave(0.0, wl_ev)
+    rc, figs, err = access(*bench(tmp_path, default_moves(), extra=extra))
+    assert rc == 0, err
+    assert figs["clk_to_wl_ns"] == pytest.approx(0.55, abs=1e-3)
 
 
 def test_chain_negative_margin(tmp_path):
