@@ -49,7 +49,7 @@ module altsen_ctrl (
   // act = c0 | dC, one short stage after CLK for the latch gates (hold time)
   (* keep *) sg13g2_nor2_2 u_lg   (.A(CLK), .B(dC), .Y(lg));
   (* keep *) sg13g2_nor2_1 u_actn (.A(CLK), .B(dC), .Y(actn));
-  (* keep *) sg13g2_inv_2  u_act  (.A(actn), .Y(act));
+  (* keep *) sg13g2_inv_1  u_act  (.A(actn), .Y(act));
 
   // wlen, inverted, for the 16 wordline gates, the 8 write-data gates and SE
   (* keep *) sg13g2_inv_8 u_wlenb (.A(dA), .Y(wlenb));
@@ -95,21 +95,24 @@ module altsen_ctrl (
   // settles while CLK is low, long before WL and WD rise. The selected column stays open through
   // the precharge, so the data lines are precharged through it.
   // CSB drives 8 mux PMOS of 32/0.13 (about 300 fF with wire), CS 8 NMOS of 2.0/0.13 (about 35 fF).
+  // An address that arrives 0.5 ns before CLK must still close its old column before WL rises,
+  // so CSB keeps an inv_8 (an inv_4 left 0.26 ns at tt against 0.46 ns). CS needs only an inv_1.
   for (genvar c = 0; c < 4; c++) begin : g_cs
     logic decb;
     (* keep *) sg13g2_inv_1 u_db (.A(dec[c]), .Y(decb));
-    (* keep *) sg13g2_inv_2 u_cs (.A(decb), .Y(CS[c]));
+    (* keep *) sg13g2_inv_1 u_cs (.A(decb), .Y(CS[c]));
     (* keep *) sg13g2_inv_8 u_cb (.A(dec[c]), .Y(CSB[c]));
   end
 
   // ---------------------------------------------------------------- precharge, clamps, sense
-  // PCHB = act through buf_8 into about 150 fF.
-  (* keep *) sg13g2_buf_8 u_pchb (.A(act), .X(PCHB));
+  // PCHB = act through buf_4 into about 60 fF (16 columns of 2.5 um of precharge PMOS and wire)
+  (* keep *) sg13g2_buf_4 u_pchb (.A(act), .X(PCHB));
 
-  // CLMPB = act & WEl: nand2_2 into inv_8, about 100 fF.
+  // CLMPB = act & WEl: nand2_1 into inv_4, about 120 fF. It rises only in writes, which have the
+  // whole high phase, so the driver is sized for standby leakage.
   logic clmpn;
-  (* keep *) sg13g2_nand2_2 u_clmpn (.A(act), .B(WEl), .Y(clmpn));
-  (* keep *) sg13g2_inv_8   u_clmpb (.A(clmpn), .Y(CLMPB));
+  (* keep *) sg13g2_nand2_1 u_clmpn (.A(act), .B(WEl), .Y(clmpn));
+  (* keep *) sg13g2_inv_4   u_clmpb (.A(clmpn), .Y(CLMPB));
 
   // SE = wlen & !WEl into about 130 fF (four csa enables with their Miller charge, the restores'
   // SE inverters, tails and equalisers, and wire): nor2_2 into buf_16, whose own first stage
