@@ -8,10 +8,10 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks typical test check clean pdk_root
+.PHONY: all ctrl decks layout layout-png typical test check clean pdk_root
 
 # Everything that the benches need, from source.
-all: ctrl decks
+all: ctrl decks layout
 
 # The whole-macro decks, written again by their committed generator (tests/test_decks.py checks that
 # the committed decks are what it writes).
@@ -43,6 +43,18 @@ $(BUILD)/ctrl/altsen_ctrl.v: rtl/altsen_ctrl.sv flow/synth.tcl | pdk_root
 
 $(BUILD)/ctrl/altsen_ctrl.sp: $(BUILD)/ctrl/altsen_ctrl.v flow/ctrl_spice.py | pdk_root
 	$(PYTHON) flow/ctrl_spice.py $< --cells $(CELLS_SP) -o $@
+
+# The drawn core: one column group from the kit's PCells, and its picture for the docs.
+KLAYOUT_ENV = KLAYOUT_PATH=$(KIT)/libs.tech/klayout
+
+layout: $(BUILD)/layout/colgroup.gds
+
+$(BUILD)/layout/colgroup.gds: layout/colgroup.py | pdk_root
+	mkdir -p $(@D)
+	$(KLAYOUT_ENV) COLGROUP_GDS=$@ klayout -zz -r layout/colgroup.py
+
+layout-png: $(BUILD)/layout/colgroup.gds layout/colgroup_png.py
+	$(KLAYOUT_ENV) COLGROUP_GDS=$< COLGROUP_PNG=doc/colgroup_layout.png klayout -zz -r layout/colgroup_png.py
 
 clean:
 	rm -rf $(BUILD)

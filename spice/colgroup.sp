@@ -1,10 +1,8 @@
 * colgroup: one column group of Altsen (the core to be drawn): four precharge columns, the 4:1 column
 * mux, the current-mode sense amplifier and the restore stage. The write driver hangs on DL/DLB
 * outside the group. A level: included by decks, never listed as a cell.
-* Estimated wire loads (no layout yet), each with its basis:
-*  DL/DLB: about 25 um of Metal2 from the mux across the group's four columns to the csa, at about
-*    0.2 fF/um: 5 fF each;
-*  SO/SOB: about 8 um of Metal1 between the csa and the restore inputs at about 0.15 fF/um: 1.2 fF each.
+* No wire loads here: the drawn core (layout/colgroup.py) is simulated from its extraction, which
+* replaced the estimates of DL/DLB (5 fF) and SO/SOB (1.2 fF).
 .subckt colgroup BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
 + SE LAT DL DLB Q VDD VSS
 XP0 BL0 BLB0 PCHB CLMPB VDD precharge
@@ -14,9 +12,4 @@ XP3 BL3 BLB3 PCHB CLMPB VDD precharge
 XM BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 DL DLB VDD VSS colmux4
 XS DL DLB SE SO SOB VDD VSS csa
 XR SO SOB SE LAT Q VDD VSS restore
-* estimated wires (see above)
-CWDL DL VSS 5f
-CWDLB DLB VSS 5f
-CWSO SO VSS 1.2f
-CWSOB SOB VSS 1.2f
 .ends colgroup
