@@ -95,9 +95,9 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
           "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal4.pin": (50, 2),
           "Metal4.text": (50, 25)}
 
-TRACK_PITCH = 0.55
+TRACK_PITCH = 1.0
 PAD = (0.3, 0.5)
-GAP = {"P": 0.7, "N": 0.5}
+GAP = 0.7
 WELL_GAP = 1.9
 TAP_EVERY = 18.0
 
@@ -157,14 +157,19 @@ for prefix, table, ports in INSTANCES:
             key = full if parts == 1 else f"{full}.{part}"
             units[key] = dict(kind=kind, nets=nets, w=width / parts, l=length, ng=fingers // parts)
 
-order_p = [f"XP{k}.{name}" for k in range(4) for name, kind, *_ in PRECHARGE]
-order_p += [f"XM.{name}" for name, kind, *_ in COLMUX4 if kind == "pmos"]
-order_p += QUAD + ["XS.MEQ"] + [f"XR.{name}" for name, kind, *_ in RESTORE if kind == "pmos"]
-order_n = [f"XM.{name}" for name, kind, *_ in COLMUX4 if kind == "nmos"] + ["XS.MEN"]
-order_n += [f"XR.{name}" for name in ("SIN", "RT1")] + PAIR
-order_n += [f"XR.{name}" for name, kind, *_ in RESTORE if kind == "nmos" and name not in ("SIN", "RT1", "R1", "R2")]
-missing = set(units) - set(order_p + order_n)
-assert not missing, missing
+# Sections, each as (upper row, lower row), both rows starting a section at one x
+PRE = [name for name, *_ in PRECHARGE]
+SECTIONS = [
+    ([f"XP{k}.{name}" for k in (0, 1) for name in PRE], [f"XP{k}.{name}" for k in (2, 3) for name in PRE]),
+    ([f"XM.{kind}{k}" for k in (0, 1, 2) for kind in ("P", "PB")],
+     ["XM.P3", "XM.PB3"] + [f"XM.{kind}{k}" for k in range(4) for kind in ("N", "NB")]),
+    (QUAD + ["XS.MEQ"] + [f"XR.{name}" for name in ("SIP", "PH", "P1", "P3", "P4", "P2", "R3", "R4", "RT2")],
+     ["XS.MEN", "XR.SIN", "XR.RT1"] + PAIR
+     + [f"XR.{name}" for name in ("NPD1", "NPD2", "N5", "N6", "N7", "I1N", "LN", "TN", "KN2", "KN1", "ILN", "BN",
+                                  "I1P", "LP", "TP", "KP2", "KP1", "ILP", "BP")]),
+]
+placed = [key for upper, lower in SECTIONS for key in upper + lower if not key.startswith("D:")]
+assert sorted(placed) == sorted(units), set(units) ^ set(placed)
 
 
 def unit_of(key):
@@ -247,7 +252,7 @@ def tap(kind, x0, align, row):
     cell = layout.create_cell(kind, "SG13_dev", params)
     size = 1.0 if kind == "ntap1" else 0.78
     x0 = snap(x0)
-    y0 = align + 1.5 if row == "P" else align - size
+    y0 = align + 1.5 if row == "P" else align - 1.5 - size
     target[0].insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
     x, y = x0 + size / 2, y0 + size / 2
     square("Via1", x, y, 0.19)
@@ -255,51 +260,63 @@ def tap(kind, x0, align, row):
     return (x, y), db.DBox(x0, y0, x0 + size, y0 + size)
 
 
-# Place a row: devices left to right, taps in each well (P) or along the row (N)
-def place_row(order, row, align):
-    target[0] = layout.create_cell(f"colgroup_{row.lower()}row")
-    landings, extents, x = [], [], 0.0
-    well, well_start, last_tap = None, 0.0, -1e9
-    wells = []
-    for key in order:
+# A row: devices left to right, each n-well with its own ties, substrate ties along the rest
+class Row:
+    def __init__(self, name):
+        self.name, self.cell = name, layout.create_cell(f"colgroup_{name.lower()}row")
+        self.landings, self.extents, self.wells = [], [], []
+        self.x, self.well, self.start, self.last_tap = 0.0, "", 0.0, -1e9
+
+    def close_well(self):
+        if self.well:
+            self.wells.append((self.well, self.start, self.x - GAP + 0.31))
+
+    def add(self, key):
+        target[0] = self.cell
         model = unit_of(key)
-        bulk = model["nets"][3]
-        if row == "P" and bulk != well:
-            if well is not None:
-                wells.append((well, well_start, x - GAP[row]))
-                x += WELL_GAP - GAP[row] + 0.31
-            well, well_start, last_tap = bulk, x, -1e9
-            x += 1.3
-        tap_net = bulk if row == "P" else "VSS"
-        if x - last_tap > TAP_EVERY:
-            if last_tap > -1e9:
-                x += 0.7
-            point, extent = tap("ntap1" if row == "P" else "ptap1", x, align, row)
-            landings.append((tap_net, *point))
-            extents.append(extent)
-            last_tap = x
-            x = extent.right + 1.0
-        land, extent = device(key, x, align, row)
-        landings += land
-        extents.append(extent)
-        x = extent.right + GAP[row]
-    if row == "P":
-        wells.append((well, well_start, x - GAP[row]))
-    return target[0], landings, extents, wells, x
+        well = model["nets"][3] if model["kind"] == "pmos" else None
+        if well != self.well:
+            if self.well != "":
+                self.close_well()
+                self.x += WELL_GAP - GAP + 0.31
+            self.well, self.start, self.last_tap = well, self.x, -1e9
+            self.x += 1.3 if well else 0.0
+        if self.x - self.last_tap > TAP_EVERY:
+            if self.last_tap > -1e9:
+                self.x += 0.7
+            point, extent = tap("ntap1" if well else "ptap1", self.x, 0.0, self.name)
+            self.landings.append((well or "VSS", *point))
+            self.extents.append(extent)
+            self.last_tap = self.x
+            self.x = extent.right + 1.0
+        land, extent = device(key, self.x, 0.0, self.name)
+        self.landings += land
+        self.extents.append(extent)
+        self.x = extent.right + GAP
+
+    def finish(self):
+        self.close_well()
+        target[0] = self.cell
+        bottom = min(e.bottom for e in self.extents) - 0.31
+        upper = max(e.top for e in self.extents) + 0.31
+        for net, left, right in self.wells:
+            box("NWell", left, bottom, right, upper)
 
 
+rows = {"P": Row("P"), "N": Row("N")}
+for upper, lower in SECTIONS:
+    start = max(row.x for row in rows.values())
+    for row, keys in zip(rows.values(), (upper, lower)):
+        row.x = start
+        for key in keys:
+            row.add(key)
+    print(f"colgroup: section from {start:.1f} um, rows end at {rows['P'].x:.1f} and {rows['N'].x:.1f} um")
+for row in rows.values():
+    row.finish()
+target[0] = top
 p_align = 0.0
-row_p, landings_p, extents_p, wells_p, width_p = place_row(order_p, "P", p_align)
-row_n, landings_n, extents_n, _, width_n = place_row(order_n, "N", 0.0)
-target[0] = top
-
-# N-wells of the P row, one a bulk net, over each run of devices
-p_top = max(e.top for e in extents_p)
-target[0] = row_p
-for net, left, right in wells_p:
-    box("NWell", left, p_align - 0.31, right + 0.31, p_top + 0.31)
-
-target[0] = top
+row_p, landings_p, width_p = rows["P"].cell, rows["P"].landings, rows["P"].x
+row_n, landings_n, extents_n, width_n = rows["N"].cell, rows["N"].landings, rows["N"].extents, rows["N"].x
 
 # Channel: one Metal4 track a net between the rows, packed where the nets' spans leave room
 spans = {}
