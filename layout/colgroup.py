@@ -163,10 +163,11 @@ SECTIONS = [
     ([f"XP{k}.{name}" for k in (0, 1) for name in PRE], [f"XP{k}.{name}" for k in (2, 3) for name in PRE]),
     ([f"XM.{kind}{k}" for k in (0, 1, 2) for kind in ("P", "PB")],
      ["XM.P3", "XM.PB3"] + [f"XM.{kind}{k}" for k in range(4) for kind in ("N", "NB")]),
-    (QUAD + ["XS.MEQ"] + [f"XR.{name}" for name in ("SIP", "PH", "P1", "P3", "P4", "P2", "R3", "R4", "RT2")],
+    (QUAD + ["XS.MEQ"],
      ["XS.MEN", "XR.SIN", "XR.RT1"] + PAIR
-     + [f"XR.{name}" for name in ("NPD1", "NPD2", "N5", "N6", "N7", "I1N", "LN", "TN", "KN2", "KN1", "ILN", "BN",
-                                  "I1P", "LP", "TP", "KP2", "KP1", "ILP", "BP")]),
+     + [f"XR.{name}" for name in ("SIP", "PH", "P1", "P3", "P4", "P2", "R3", "R4", "RT2")]),
+    ([f"XR.{name}" for name in ("I1P", "LP", "TP", "KP2", "KP1", "ILP", "BP")],
+     [f"XR.{name}" for name in ("NPD1", "NPD2", "N5", "N6", "N7", "I1N", "LN", "TN", "KN2", "KN1", "ILN", "BN")]),
 ]
 placed = [key for upper, lower in SECTIONS for key in upper + lower if not key.startswith("D:")]
 assert sorted(placed) == sorted(units), set(units) ^ set(placed)
