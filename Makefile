@@ -8,10 +8,10 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks typical test check clean pdk_root deps tools access-mismatch
+.PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch
 
 # Everything that the benches need, from source.
-all: ctrl decks
+all: ctrl decks layout
 
 # The whole-macro decks, written again by their committed generator (tests/test_decks.py checks that
 # the committed decks are what it writes).
@@ -45,8 +45,13 @@ tools: pdk_root
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: tools all test
+check: tools all test rules
+	signoff run signoff/colgroup.toml
 	signoff run signoff/altsen.toml
+
+# The kit rules LU.b and wide-line spacing measured on the drawn core by the project's own script.
+rules: layout
+	$(PYTHON) layout/rules.py $(BUILD)/layout/colgroup.gds --top colgroup
 
 # Controller: Yosys on the typical Liberty, then the gate netlist as one SPICE subcircuit on the
 # kit's transistor-level cells.
@@ -61,6 +66,18 @@ $(BUILD)/ctrl/altsen_ctrl.v: rtl/altsen_ctrl.sv flow/synth.tcl | pdk_root
 
 $(BUILD)/ctrl/altsen_ctrl.sp: $(BUILD)/ctrl/altsen_ctrl.v flow/ctrl_spice.py | pdk_root
 	$(PYTHON) flow/ctrl_spice.py $< --cells $(CELLS_SP) -o $@
+
+# The drawn core: one column group from the kit's PCells, and its picture for the docs.
+KLAYOUT_ENV = KLAYOUT_PATH=$(KIT)/libs.tech/klayout
+
+layout: $(BUILD)/layout/colgroup.gds
+
+$(BUILD)/layout/colgroup.gds: layout/colgroup.py | pdk_root
+	mkdir -p $(@D)
+	$(KLAYOUT_ENV) COLGROUP_GDS=$@ klayout -zz -r layout/colgroup.py
+
+layout-png: $(BUILD)/layout/colgroup.gds layout/colgroup_png.py
+	$(KLAYOUT_ENV) COLGROUP_GDS=$< COLGROUP_PNG=doc/colgroup_layout.png klayout -zz -r layout/colgroup_png.py
 
 clean:
 	rm -rf $(BUILD)

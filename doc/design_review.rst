@@ -113,7 +113,8 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - Wire estimates stay while the core is a schematic; once drawn, colgroup is listed with its
        layout and every macro bench simulates its extraction.
      - read_access and read_access_typical on the extracted core at every corner.
-     - See the README's table of results (extracted and schematic side by side).
+     - Closed: colgroup is listed with its layout in the macro's configuration, and the README
+       gives both figures.
    * - F1
      - Read access 2.896 ns at ss_cold with no wire on the restore's inner nets; with them 3.05 ns
        and more after layout. SO/SOB start 80 mV apart, SE slow, B glitches and wanders.
@@ -122,20 +123,26 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        restore whose A nodes rest equalised near VDD, with short loads and a stacked tail; a
        stronger SE driver.
      - read_access at every corner; the waveform table in the design notes (Second cut).
-     - See the README. Waveforms at ss_cold before and after in the design notes.
+     - Schematic with the new estimates: 2.254 ns at ss_cold, under the 2.4 ns budget. Extracted:
+       3.638 ns at ss_cold, missed; the drawn core's channel wiring is 10 to 40 times the
+       estimates (pending, attempt 1 of 3 on the extracted core). Waveforms in the design notes.
    * - F2
      - Standby leakage 22.4 nA a bit against 10 at ff_hot.
      - high
      - Attempts 2 and 3: wordline and column drivers sized to their loads, the restore's long tail
        stacked under a minimum-L switch, parts printed apart.
      - standby_leakage at ff_hot.
-     - See the README and ``signoff/pending``.
+     - 12.38 nA a bit on the schematic (controller 1.113, bitcells 0.769, column circuits
+       1.288 uA), attempt 2 of 3; pending.
    * - F3
      - The unselected columns' CSB closes after WD and WL rise at ff, 1.32 V, -40 C.
      - high
      - CSB driven for its real load; CSB saved and its margins to WL and WD printed.
      - Access bench at every corner and at ff, 1.32 V, -40 C.
-     - See the README's margins.
+     - CS now follows the latched address, so an unselected column closes when the address
+       changes in the low phase. The last unselected CSB reaches vdd - 0.3 V at least 0.31 ns
+       before WL at every corner on the schematic and 0.33 ns on the extracted core; before WD
+       at least 2.5 ns. Closed.
    * - F4
      - A decoder that also selects w^2, w^8, w^16 or w^32 passes every transistor bench.
      - high
@@ -154,4 +161,5 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - medium
      - The windowed reads' inputs change at the pins 0.1 ns after CLK; read 9 has the opposite data.
      - Access bench at every corner.
-     - See the README.
+     - All eight reads right at every corner and at ff, 1.32 V, -40 C, schematic and extracted.
+       Closed.

@@ -15,11 +15,4 @@ XMEN X SE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
 * equalise SO/SOB while SE is low: 6/0.13. With X floating, M1/M2 alone form a latch that
 * regenerates the last read's difference; a 2/0.13 device left 85 mV at ss_cold.
 XMEQ SO SE SOB VDD sg13_lv_pmos w=6u l=0.13u ng=2
-* estimated n-well capacitance of M3/M4 (wells tied to SO/SOB; no layout yet): a well of about
-* 45 um2 and 27 um of edge at about 0.05 fF/um2 and 0.36 fF/um (the kit's deep-n-well junction
-* figures, reverse biased by about 0.5 V)
-CW3 SO  VSS 12f
-CW4 SOB VSS 12f
-* estimated wire of X, about 15 um across the quad
-XCWX X VSS cparasitic c=3f
 .ends csa

@@ -59,17 +59,4 @@ XKN1 K2 LB  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XBP Q LB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBN Q LB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wires of the inner nets, until the drawn core is extracted.
-* Each is about 10 um of Metal1 and Metal2 at 0.2 fF/um; A1/A2 and T1 span the input pair.
-XCWA1 A1 VSS cparasitic c=3f
-XCWA2 A2 VSS cparasitic c=3f
-XCWT1 T1 VSS cparasitic c=3f
-XCWSEB SEB VSS cparasitic c=2f
-XCWM M VSS cparasitic c=2f
-XCWB B VSS cparasitic c=2f
-XCWT2 T2 VSS cparasitic c=2f
-XCWB1 B1 VSS cparasitic c=2f
-XCWL L VSS cparasitic c=2f
-XCWLB LB VSS cparasitic c=2f
-XCWLATB LATB VSS cparasitic c=2f
 .ends restore

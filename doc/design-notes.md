@@ -369,6 +369,61 @@ Checked, not a failure:
   another word on either side, were all right at every corner (CI run of 5ffe576, schematic): the
   changed inputs reached the latches only after they had closed.
 
+## Drawn core
+
+`layout/colgroup.py` draws one column group from the kit's PCells: two rows of devices in sections
+(precharge, mux, quad with the restore's pair, latch and buffer), each PMOS run in an n-well with its
+own ties and substrate ties along the rest, and one Metal4 track a net in a channel between the
+rows, reached by Metal3 stubs from the upper row and Metal5 stubs from the lower. The quad is in
+common centroid with dummies (M3/M4 outside, M1/M2 in the middle, M5/M6 and the equaliser at the
+centre) and the restore's input pair is interdigitated ABBAABBA with dummies at both ends. Every
+port, and SO/SOB, is labelled on its track.
+
+| Figure | Value (`signoff run signoff/colgroup.toml`) |
+|---|---|
+| Area | 157.8 x 31.5 um, 4963 um2 |
+| Wiring | 544 fF in all; SO 58, SOB 51, DL 58, DLB 52, X 36, A1 35, A2 33, T1 32 fF |
+| DRC, LVS | zero errors; 75 devices and 25 ports match |
+| sense_stability, extracted | 0% at every corner |
+
+The extraction costs far more than the 0.6 ns kept for it. Read access of the whole macro with the
+extracted core (`signoff sim signoff/altsen.toml access`, every corner) against the schematic with
+the wire estimates of the second cut:
+
+| Corner | Schematic (ns) | Extracted (ns) |
+|---|---|---|
+| tt | 1.368 | 2.119 |
+| ss_cold | 2.254 | 3.638 |
+| ff_hot | 1.031 | 1.597 |
+| sf_hot | 1.860 | 2.969 |
+| fs_cold | 1.672 | 2.633 |
+| ff, 1.32 V, -40 C | | 1.362 |
+
+Cause: the estimates assumed about 10 um of local wire a net, while the channel carries each net
+from its leftmost to its rightmost landing, and every landing's stub crosses the channel. The
+restore's stage 1 (A1/A2 and T1) carries 32 to 36 fF against 3 fF, and SO/SOB and DL/DLB 51 to 58
+fF against 1.2 and 5 fF. Tried: a track pitch of 0.6 um (SO 63 fF, DL 65 fF, wiring 544 fF) and 1.5
+um (SO 62 fF, DL 61 fF, 579 fF); coupling to the neighbouring tracks and stubs dominates, so 1.0 um
+stays. What would close it: the restore's stage 1 drawn beside the quad with A1/A2, T1 and SO/SOB on
+short Metal1 and Metal2 runs inside the section, and the channel kept for the ports.
+
+## Crossings
+
+Each block's shortest bench once outside CI at the crossings of the ranges (`signoff sim` or a hand
+run with the kit's corner sections, schematic unless named).
+
+| Crossing | sa_step overshoot | csa_op C(SO)/gm(M3), loop gain | read SNM | access |
+|---|---|---|---|---|
+| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | |
+| ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | |
+| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 1.362 ns extracted, all reads right |
+| ff with wcs passives | 0% | | | |
+| ss with bcs passives | 0% | | | |
+
+The read_snm row already runs 1.08 V at -40 C and 105 C at every process corner, so the first two
+crossings are inside CI for the bitcell. Every sa_step came back to within 0.01% after the down
+step.
+
 ## Layout rules script
 
 `layout/rules.py` measures two of the kit's layout rules on a GDS, beside the kit's own DRC that
