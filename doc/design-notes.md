@@ -67,74 +67,151 @@ curves gave the same lobes as meas.snm to 0.01 mV.
 the RTL instantiates by name are read from the typical Liberty as blackboxes and kept; abc maps
 only the decoders; hilomap for constants) writes `build/ctrl/altsen_ctrl.v`, and
 `flow/ctrl_spice.py` writes it as `.subckt altsen_ctrl` in `build/ctrl/altsen_ctrl.sp`, each
-instance in the port order of the kit's own `.subckt` line. As built from the current RTL: 117
-cells, 608 transistors (the generator's count over the kit's subcircuit bodies). The generator
+instance in the port order of the kit's own `.subckt` line. As built from the current RTL: 92
+cells, 540 transistors (the generator's count over the kit's subcircuit bodies). The generator
 stops with a non-zero exit on a cell not in the kit, a cell port unconnected or unknown, a constant
 on a pin, an assign joining two ports, a port or net with nothing on it (or a net with one pin), or
 text it can't parse; `tests/test_ctrl_spice.py` runs it on `tests/cases/ctrl_tiny.v`.
 
-The chain (all named cells with keep; c0 is the CLK pin itself):
-- dA = CLK through `sg13g2_dlygate4sd1_1`, the shortest delay cell; wlen = dA through `buf_8` (16
-  wordline gates) and `buf_4` (SE, WD, WDB). dA lets LAT fall before WL, and lets the unselected CS
-  close and PCHB rise before WL and WD rise.
-- dC = dA through `sg13g2_dlygate4sd3_1`: act = CLK | dC, as two `nor2_2` (one for the 11 latch
-  gates, one for the column gates and `inv_2` to act). PCHB falls and the latches open dC after
-  CLK falls, well after WL, SE, WD. dC in series after dA keeps dA < dC at every corner.
-- dB = dC through `sg13g2_dlygate4sd2_1`; LAT = `nand3_1`(CLK, dB, !WEl) into `inv_2`, CLK on the
-  fastest input, so LAT falls first.
-- Drivers for the estimated loads: WL `nand2_1` + `inv_4`; CS `inv_4` and CSB `buf_4` from one
-  `nor2_2`(actn, dec); PCHB `buf_8`; CLMPB `nand2_2` + `inv_8`; SE `nand2_1` + `inv_4`; WD/WDB
-  `nand3_1` + `inv_2`. Input latches: 11 `sg13g2_dlhq_1`, transparent while act is low.
+The chain is built from named kit cells with keep. dA is CLK through `sg13g2_dlygate4sd1_1`, dC is
+dA through `dlygate4sd3_1` and dB is dC through `dlygate4sd2_1`, so dA < dC < dB at every corner.
+act = CLK | dC rises with CLK and falls dC after CLK falls. The 11 input latches (`dlhq_1`) are
+transparent while act is low. The outputs are:
 
-Margins in ns from `benches/ctrl_chain.sp` (one write, then one read; 50% crossings; CLK is the
-macro's pin after the bench's `buf_8`), run by hand with ngspice 45 on the schematic: the generated
-netlist on the kit cells' transistors, output loads the architecture's estimates, no wire inside
-the controller. tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 105 C; sf_hot 1.08 V 105 C;
-fs_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold 1.32 V -40 C.
+| Output | Function | Gates | Load |
+|---|---|---|---|
+| WL[r] | dA & (A[5:2] == r) | `inv_8` (wlenb, shared) into one `nor2_2` a row | 16 access gate pairs and 8 fF |
+| CS[c] | A[1:0] == c | decoder, `inv_1`, `inv_1` | 8 NMOS 2.0/0.13 and 14 fF |
+| CSB[c] | A[1:0] != c | decoder, `inv_8` | 8 PMOS 32/0.13 and 14 fF, about 300 fF |
+| PCHB | act | `nor2_1`, `inv_1`, `buf_4` | 16 precharge columns and 14 fF |
+| CLMPB | act & WE | `nand2_1`, `inv_4` | 32 clamps 3.0/0.13 and 14 fF |
+| SE | dA & !WE | wlenb, `nor2_2`, `buf_16` | see below |
+| LAT | CLK & dB & !WE | `nand3_1` (CLK on A), `inv_2` | 4 restore latches and 14 fF |
+| WD[i], WDB[i] | dA & WE & !D[i], dA & WE & D[i] | wlenb, one `nor3_1` each | one write driver gate and 6 fF |
 
-| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss_hot | ff_cold |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| wl_rise_ns (CLK to WL, read) | 0.373 | 0.593 | 0.273 | 0.469 | 0.477 | 0.588 | 0.251 |
-| lat_after_wl_ns | 0.510 | 0.667 | 0.442 | 0.673 | 0.562 | 0.793 | 0.347 |
-| lat_fall_before_wl_ns | 0.259 | 0.413 | 0.187 | 0.321 | 0.333 | 0.407 | 0.173 |
-| wl_fall_before_pchb_ns (read) | 0.531 | 0.734 | 0.443 | 0.689 | 0.615 | 0.828 | 0.358 |
-| wl_fall_before_pchb_w_ns (write) | 0.534 | 0.740 | 0.446 | 0.694 | 0.620 | 0.834 | 0.361 |
-| wd_fall_before_pchb_ns | 0.554 | 0.769 | 0.460 | 0.716 | 0.644 | 0.862 | 0.374 |
-| se_fall_before_pchb_ns | 0.507 | 0.698 | 0.425 | 0.657 | 0.587 | 0.790 | 0.342 |
-| wl_fall_before_open_ns (WL fall to latch GATE rise) | 0.336 | 0.414 | 0.309 | 0.441 | 0.365 | 0.520 | 0.230 |
-| hold_ns (CLK to GATE_BB fall inside the WE latch) | 0.133 | 0.214 | 0.098 | 0.174 | 0.166 | 0.212 | 0.090 |
-| hold_pin_ns (CLK to the GATE pins' fall) | 0.051 | 0.077 | 0.041 | 0.072 | 0.058 | 0.080 | 0.036 |
-| cs_fall_before_wl_ns (unselected CS0) | 0.162 | 0.261 | 0.120 | 0.203 | 0.211 | 0.257 | 0.110 |
-| cs_fall_before_wd_ns | 0.180 | 0.294 | 0.133 | 0.227 | 0.235 | 0.286 | 0.122 |
-| pchb_rise_before_wl_ns | 0.155 | 0.259 | 0.111 | 0.198 | 0.204 | 0.248 | 0.104 |
+CS and CSB follow the latched address and not CLK. The unselected columns close as soon as the
+address settles while CLK is low, so no column edge races WL or WD at the rising edge. The selected
+column stays open through the precharge, and the data lines are precharged through it. At the
+falling edge the latches open only at dC, after WL, SE and WD have fallen, so a new column can't
+reach the row being closed.
 
-Every margin keeps its sign at every run; the unselected rows, SE and LAT in the write cycle stay
-under 2 mV. A tt run of the same deck with every output saved showed WL1, CLMPB, WD1, WD3, WDB0,
-WDB2 rising and CS1 alone staying high in the write (address 5, D = 0101), WL11, SE, LAT rising and
-CS2 alone staying high in the read (address 46), no other output crossing 50%, and every output
-within 1 mV of its idle level (WL, CSB, PCHB, CLMPB, SE, LAT, WD, WDB low; CS high) through the first
-CLK-low phase (R8).
+A column is taken as closed once its CSB is above vdd - 0.3 V and its CS below 0.3 V, since a mux
+PMOS still conducts at 50%. The access bench saves CSB0..3, CS0..3, WD0 and WDB0, and `meas.access`
+prints csb_before_wl_ns, the time from the last unselected column's CSB reaching vdd - 0.3 V to
+WL's 50% rise (the worst cycle), csb_before_wd_ns the same to the first 50% rise of WD0 or WDB0 in
+the write cycles, and cs_before_wl_ns and cs_before_wd_ns for CS. A column is selected when its CSB
+is below 50% at WL's fall, and exactly one must be. It also prints clk_to_wl_ns, se_rise_ns
+(10-90%) and se_after_wl_ns (SE 50% less WL 50%). The worst CSB margin is in the windowed reads,
+whose address arrives only 0.5 ns before CLK.
+
+SE was slow because its load is about twice the 60 fF that its `nand2_1` and `inv_4` were sized
+for. Per group it drives the csa enable (10/0.13 NMOS, whose drain X falls as SE rises, so its
+Miller charge adds to the gate), the restore's SE inverter (2/1), its tail (1.5/0.5) and the SO/SOB
+equaliser (2.0/0.13), and there is 14 fF of wire. The `inv_4` was also fed by a `nand2_1`, so its
+input edge was slow too. SE now comes from wlenb through a `nor2_2` into `buf_16`, whose own first
+stage gives the `inv_16` output stage a sharp edge. It still rises 0.07 to 0.16 ns after WL.
+
+Standby leakage was cut by NOR gates on the outputs that are low in standby and on a fast path
+(WL, WD, WDB), so that two or three off PMOS are stacked on every row but the addressed one, and
+by sizing the drivers whose edges are off the critical path (CS, CLMPB, PCHB, act) for leakage
+rather than speed. CSB keeps an `inv_8`, because an `inv_4` left only 0.26 ns of CSB margin at tt
+in the chain bench against 0.46 ns. The leakage bench now splits the supply of `altsen_core` into
+the controller (VDDC), the bitcells (VDDA) and the column circuits (VDDP: precharge, mux, csa,
+restore). The write drivers have no supply pin, so their leakage and the access devices' leakage
+from the bitlines are counted under VDDP.
+
+The windowed reads of the access bench hold their inputs until the CLK pin's 50% rise plus 0.1 ns
+at the macro's pins. The bench's `buf_1` on each input and `buf_8` on CLK differ by -4.1 to +5.6 ps
+(input less CLK, 50% to 50%, over every input edge, in hand runs of a development copy of
+`benches/ctrl_chain.sp` with the first version of this controller at tt, ss_cold, ff_hot, sf_hot,
+fs_cold and ff at 1.32 V, -40 C), so the junk edge is placed 6 ps earlier at
+the source (`BUFFER_SKEW`). The hold at the pins is then 0.090 to 0.100 ns. Reads 8 and 9 return
+opposite words.
+
+Results, `signoff sim signoff/altsen.toml access` on commit 96049f9, schematic. The checkerboard at
+tt on the same commit gave 0 errors and 0 flips (about 27 minutes).
+
+| Figure (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold | ff, 1.32 V, -40 C |
+|---|---:|---:|---:|---:|---:|---:|
+| Read access (access_ns) | 1.607 | 2.696 | 1.628 | 2.192 | 2.152 | 1.125 |
+| CLK to WL (clk_to_wl_ns) | 0.356 | 0.558 | 0.254 | 0.426 | 0.460 | 0.235 |
+| LAT rise after WL (lat_after_wl_ns) | 0.600 | 0.808 | 0.514 | 0.802 | 0.671 | 0.410 |
+| LAT fall before WL (lat_fall_before_wl_ns) | 0.217 | 0.353 | 0.157 | 0.277 | 0.278 | 0.145 |
+| WL fall before PCHB (wl_fall_before_pchb_ns) | 0.513 | 0.703 | 0.429 | 0.675 | 0.589 | 0.344 |
+| CSB closed before WL (csb_before_wl_ns) | 0.364 | 0.304 | 0.408 | 0.327 | 0.342 | 0.433 |
+| CSB closed before WD (csb_before_wd_ns) | 3.115 | 2.720 | 3.294 | 2.887 | 2.948 | 3.399 |
+| CS closed before WL (cs_before_wl_ns) | 0.443 | 0.377 | 0.471 | 0.381 | 0.445 | 0.493 |
+| CS closed before WD (cs_before_wd_ns) | 3.100 | 2.671 | 3.278 | 2.818 | 2.941 | 3.390 |
+| SE rise, 10-90% (se_rise_ns) | 0.095 | 0.123 | 0.075 | 0.109 | 0.116 | 0.065 |
+| SE 50% after WL 50% (se_after_wl_ns) | 0.103 | 0.164 | 0.074 | 0.125 | 0.133 | 0.070 |
+| read_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Before these changes (commit 754f9ec's controller, the same deck with CSB, CS, WD and SE saved, the
+figures taken by the current `meas.access`), CSB reached vdd - 0.3 V after WL rose: csb_before_wl_ns
+was -0.371 (tt), -0.370 (ss_cold), -0.302 (sf_hot) and -0.275 (ff, 1.32 V, -40 C), and SE rose in
+0.290, 0.395, 0.332 and 0.198 ns. Access was 1.701, 2.896, 2.089 and 1.179 ns, CLK to WL 0.372,
+0.595, 0.468 and 0.248 ns.
+
+Standby leakage at ff_hot (leakage bench, schematic, three supplies):
+
+| Part | Before (754f9ec controller) | After (96049f9) |
+|---|---:|---:|
+| controller (uA) | 1.953 | 1.112 |
+| bitcells (uA) | 0.769 | 0.769 |
+| column circuits (uA) | 3.021 | 2.961 |
+| leak_na_per_bit | 22.43 | 18.91 |
+
+In a bench of the controller alone at ff_hot (inputs low, CLK low, one supply source per cell,
+hand run), the 16 `inv_4` wordline drivers took 653 nA before and the 16 `nor2_2` now take about
+100 nA. What is left is mostly the 11 latches (359 nA), the SE `buf_16` (164 nA) and the four CSB
+`inv_8` (about 140 nA).
+
+`benches/ctrl_chain.sp` runs the controller alone on the real gates of four column groups and
+write drivers (wordlines and bitlines as capacitors), with the read's inputs changing 0.5 ns
+before CLK. Hand runs with ngspice on commit 96049f9, schematic:
+
+| figure (ns) | tt | ff_hot | sf_hot | fs_cold | ss_hot | ff_cold |
+|---|---:|---:|---:|---:|---:|---:|
+| wl_rise_ns | 0.351 | 0.250 | 0.421 | 0.458 | 0.552 | 0.232 |
+| wd_rise_ns | 0.384 | 0.272 | 0.454 | 0.505 | 0.603 | 0.253 |
+| lat_after_wl_ns | 0.568 | 0.491 | 0.763 | 0.630 | 0.884 | 0.391 |
+| lat_fall_before_wl_ns | 0.217 | 0.158 | 0.277 | 0.278 | 0.345 | 0.146 |
+| wl_fall_before_pchb_ns | 0.496 | 0.423 | 0.653 | 0.563 | 0.775 | 0.337 |
+| wl_fall_before_pchb_w_ns | 0.498 | 0.424 | 0.655 | 0.566 | 0.777 | 0.338 |
+| wd_fall_before_pchb_ns | 0.496 | 0.422 | 0.653 | 0.564 | 0.775 | 0.336 |
+| se_fall_before_pchb_ns | 0.415 | 0.362 | 0.554 | 0.459 | 0.651 | 0.280 |
+| wl_fall_before_open_ns | 0.400 | 0.354 | 0.516 | 0.449 | 0.618 | 0.273 |
+| hold_ns | 0.132 | 0.098 | 0.174 | 0.165 | 0.211 | 0.090 |
+| pchb_rise_before_wl_ns | 0.149 | 0.101 | 0.172 | 0.204 | 0.238 | 0.096 |
+| se_after_wl_ns | 0.090 | 0.066 | 0.111 | 0.117 | 0.136 | 0.062 |
+| se_rise_ns | 0.087 | 0.069 | 0.093 | 0.105 | 0.125 | 0.060 |
+| csb1_before_wl_ns | 0.458 | 0.477 | 0.451 | 0.445 | 0.413 | 0.493 |
+| cs1_before_wl_ns | 0.523 | 0.528 | 0.476 | 0.532 | 0.479 | 0.542 |
+
+ss_hot is ss at 1.08 V, 105 C and ff_cold ff at 1.32 V, -40 C. The ss_cold run stopped in its
+initial operating point (timestep too small) and has no figures. The access bench covers ss_cold.
 
 Design failures:
 - First cut: c0 = CLK through `sg13g2_buf_4`, and WL = `inv_4`(`nand3_1`(wlen, two predecoded
-  pairs)). CLK to WL was 0.49 ns at tt (budget 0.35 ns) in benches/ctrl_chain.sp, schematic. Cause:
-  74 ps in the CLK buffer on every path, and the nand3_1 (99 ps) giving the inv_4 a slow edge
-  (80 ps). Fix: the chain starts at the CLK pin (about 16 fF of load on it), and a synthesised
-  4-to-16 decode feeds a `nand2_1`: 0.37 ns at tt.
-- CLK to WL is still 0.02 ns over the 0.35 ns typical budget (open). WL can't move earlier without
-  eating the unselected CS closing and PCHB rising before WL, 0.16 ns at tt and 0.10-0.11 ns at ff.
-  Without it WD would pull the data line while the old columns are still open.
+  pairs)). CLK to WL was 0.49 ns at tt (budget 0.35 ns). Cause: 74 ps in the CLK buffer on every
+  path, and the nand3_1 giving the inv_4 a slow edge. Fix: the chain starts at the CLK pin.
+- Second cut: CS = !act | dec, so every column opened during the precharge and the unselected ones
+  closed only after CLK rose, through a `buf_4` into about 300 fF of mux gates (the load was
+  estimated at 40 fF). CSB reached vdd - 0.3 V 0.28 to 0.37 ns after WL rose at every corner run,
+  so WD dragged the half-selected bitlines in a write. Fix: CS from the latched address alone.
 - Yosys (read_slang) writes the module header as A, CLK, D, LAT, WE, ...: the generator imposes the
   macro's order for altsen_ctrl and fails if the ports differ from it.
+- sf_hot access went from 2.089 to 2.189 ns with the first version of these changes (the other
+  corners got faster). Four runs at sf_hot, each putting back one old part (the SE driver, CS gated
+  by act, the nand2 and inv_4 wordline drivers, the nand3 and inv_2 write-data drivers), gave 2.170,
+  2.232, 2.227 and 2.200 ns, so no one part is the cause. The slow bits are the ones that fall, and
+  before the change the rising ones were slow, so the balance of the restore's output B near the
+  next inverter's threshold after LAT opens has moved. That settling is the restore's own open item.
 
-Open items, each from a hand run in the worker's folder, schematic:
-- Idle supply current at ff, 1.32 V, 105 C with CLK held low (benches/ctrl_chain.sp with CLK held
-  low, average of the macro's supply current from 5 to 6 ns): 2.02 uA. The controller's leakage
-  budget (R7) is 1.2 uA. By the typical Liberty's leakage figures, the 21 `inv_4` (WL and CS
-  drivers) take 25% and the 11 latches 19%.
-- Hold: the latches close (GATE_BB falls) 0.13 ns after CLK at tt and 0.21 ns at ss_cold. An input
-  that changes 0.1 ns after CLK at its source, then passes a 100 ps edge and a bench `buf_1`, leaves
-  only about 0.05 ns at ss_cold (estimate).
+Open:
+- CLK to WL is 0.356 ns at tt against the 0.35 ns typical budget.
+- The controller's standby leakage is within its share, but the macro still misses 10 nA a bit,
+  mostly on the column circuits (about 3 uA).
 - Yosys maps on the typical Liberty only; the chain's order is not timed by STA (R4): only these
   transistor runs show it.
 
