@@ -368,16 +368,17 @@ saved, read of 1010 after 0101 at the CLK edge of 38 ns, schematic.
 | At ss_cold, read at 38 ns (CLK + ns) | First cut | Second cut |
 |---|---|---|
 | SO - SOB when SE rises | +85 mV (the last read's direction) | +0.5 mV |
-| SE 50% / 10-90% | +0.75 / 0.54 ns | +0.77 / 0.34 ns (see below) |
+| SE 50% / 10-90% | +0.75 / 0.54 ns | +0.74 / 0.20 ns (the controller's buf_16) |
 | SO - SOB at +1.0 / +1.5 / +2.0 | +55 / +6.5 / -10.9 mV | -3 / -15 / -22 mV |
 | A1, A2 when SE rises | 0.02 V (held at VSS) | 0.68 V, equal |
 | B | jumps to 0.7 V at +1.0, wanders 0.45 to 0.7 V until +2.3 | rises once, crosses 0.54 V at +1.5 |
 | L | reverses twice | falls once |
 | last Q crossing, bits 0 and 2 / bits 1 and 3 | +2.885 / +2.785 | +2.249 / +1.944 |
 
-The second-cut column is from a hand run whose controller netlist had the SE driver doubled (two
-inv_8 from a nand2_2), standing in for the controller's own sharper SE; without it SE took 1.0 ns
-and the read 2.319 ns.
+The second-cut waveform rows are from a hand run whose controller netlist had the SE driver doubled
+(two inv_8 from a nand2_2), standing in for the controller's own sharper SE; without it SE took
+1.0 ns and the read 2.319 ns. The SE row is from the access bench with the controller's buf_16
+(`signoff sim signoff/altsen.toml access`, schematic), whose worst read at ss_cold is 2.254 ns.
 
 Causes and fixes:
 - SO/SOB kept the last read's difference. With SE low, X floats and M3/M4 carry nothing, so
@@ -434,17 +435,35 @@ Design failures met, each with its cause and fix:
   instance (xmac.xcore...) while that deck instantiates altsen_core directly, and ngspice refused
   them. Fix: the generator takes the array's parent as an argument.
 
-Open:
-- standby_leakage misses at ff_hot: 22.4 nA a bit against 10 (first attempt, above). The controller
-  alone takes 1.95 uA, over its 1.2 uA share: 21 inv_4 drivers and 11 latches carry most of it by the
-  typical Liberty's leakage figures (Controller notes); the column circuits take about 3 uA.
+Standby leakage, attempts (leakage bench at ff_hot, schematic):
+
+| Attempt | Change | Controller (uA) | Bitcells (uA) | Column circuits (uA) | nA a bit |
+|---|---|---:|---:|---:|---:|
+| 1 | the restore's crowbar removed (first cut) | 1.953 | 0.769 | 3.021 | 22.43 |
+| 2a | controller drivers sized to their loads (96049f9, first-cut restore) | 1.112 | 0.769 | 2.961 | 18.91 |
+| 2b | with the second-cut restore (tail stacked under a minimum-L switch) | 1.113 | 0.769 | 1.288 | 12.38 |
+
+The row is still missed after two attempts. Analysis for attempt 3:
+- Bitcells: 0.769 uA from their own supply, 3.0 nA a cell; with their bitline-side leakage (through
+  the precharge, counted under the column circuits) about 3.9 nA a cell, the floor of a minimum-L
+  6T on sg13_lv. Together about 1.0 uA of the 2.56 uA allowed.
+- Column circuits: a hand run of one group in the same standby state (only column 0 open, L held
+  low) gives 179 nA with its 64 cells' bitline leakage, so four groups would take about 0.72 uA.
+  The macro bench gives 1.288 uA; the difference of about 0.5 uA is not yet located (an attempt to
+  measure group 0 alone inside the macro with a series source did not finish in the time given).
+- Controller: 1.11 uA, mostly the 11 latches, the SE buf_16 and the CSB inv_8 drivers.
+- What would close it: locate the 0.5 uA, then trim the controller's latches and drivers to about
+  0.6 uA; bitcells 1.0 + columns 0.72 + controller 0.6 = 2.3 uA, 9.1 nA a bit.
 
 Checked, not a failure:
-- The controller's latches close 0.13 ns (tt) to 0.21 ns (ss_cold) after CLK (Controller notes),
-  which looked tight against a 0.1 ns hold at the source. Run: the access bench's reads 6 to 9,
-  with inputs valid only from 0.5 ns before CLK to 0.1 ns after it and a write of the complement to
-  another word on either side, were all right at every corner (CI run of 5ffe576, schematic): the
-  changed inputs reached the latches only after they had closed.
+- Hold at the pins: the windowed reads' inputs change 0.1 ns after CLK at the macro's pins, the
+  bench buffers' skew taken out (Controller notes). All reads were right at every corner, on the
+  schematic and on the extracted core.
+
+Access at ss_cold with 10 fixed mismatch seeds on the extracted core (`make access-mismatch`, before
+the CI run): 0 wrong bits in every sample; access 3.938, 3.883, 3.700, 4.173, 3.752, 3.608, 3.911,
+3.759, 3.640 and 3.825 ns (samples 1 to 10), mean 3.82 ns, sigma 0.167 ns. The target exits
+non-zero because the read_access row misses.
 
 ## Drawn core
 
@@ -483,6 +502,13 @@ fF against 1.2 and 5 fF. Tried: a track pitch of 0.6 um (SO 63 fF, DL 65 fF, wir
 um (SO 62 fF, DL 61 fF, 579 fF); coupling to the neighbouring tracks and stubs dominates, so 1.0 um
 stays. What would close it: the restore's stage 1 drawn beside the quad with A1/A2, T1 and SO/SOB on
 short Metal1 and Metal2 runs inside the section, and the channel kept for the ports.
+
+Magic's extraction for this kit gives no n-well junction capacitance, so the wells of M3/M4 (tied
+to SO/SOB, about 25 fF each by hand from their area and edge) are missing from the extracted
+netlist; the schematic carried 12 fF each for them. A hand run of sa_step at ss_cold with 25 fF
+added on SO and SOB moved the overshoot from 0.41% to 0.46% (first floorplan). The access figures
+above are therefore slightly optimistic. The development bench csa_op probes devices by name, so
+with colgroup listed it needs `--schematic`.
 
 ## Crossings
 
