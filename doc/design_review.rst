@@ -60,7 +60,8 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - high
      - Restore inputs of 32 um2 each, loads of 3.2 um2, budget in millivolts at SO.
      - sense_offset, 40 seeds at ss_cold.
-     - 0.0842 of the cell current (hand run of ``signoff sim``, 40 seeds); met.
+     - 0.0842 of the cell current on the schematic (``signoff sim``, 40 seeds) and 0.0750 on the
+       extracted core (CI run of d2990ec); met.
    * - R6
      - CI time of the whole-macro transient.
      - medium

@@ -35,26 +35,35 @@ x4, column mux, sense amplifier and restore stage) is drawn from the kit's PCell
 
 ## Results
 
-Figures from `signoff sim` runs of this tree (commit of this README), each bench at the corners
-shown; "extracted" is the whole macro with the drawn column group's extraction, "schematic" the same
-bench with the blocks' schematics and the wire estimates they carried before the core was drawn.
-The CI run recorded below judges the extracted figures.
+Figures from the CI run: `.ci/run` in a fresh clone of d2990ec with an empty HOME, 2026-12-24,
+35 min 41 s on 8 cores, exit 0. `signoff run signoff/colgroup.toml` ended SIGNOFF PASS and
+`signoff run signoff/altsen.toml` SIGNOFF OPEN, with exactly the rows of `signoff/pending` open.
+"Extracted" is the whole macro with the drawn column group's extraction, as CI judges it.
+"Schematic" is the same bench with the blocks' schematics and their wire estimates, from a
+`signoff sim` run before the core was drawn.
 
 | Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | Read access, extracted (at most 3.0 ns; stretch 2.0 ns at tt) | 2.119 | **3.638, missed** | 1.597 | 2.969 | 2.633 |
 | Read access, schematic with wire estimates | 1.368 | 2.254 | 1.031 | 1.860 | 1.672 |
+| Checkerboard and walking-address words, wrong bits, extracted (0) | 0 | 0 | 0 | 0 | 0 |
+| Read disturb, cells changed, extracted (0) | 0 | 0 | 0 | 0 | 0 |
+| Read SNM at 1.08 V, -40 C / 105 C, schematic (at least 100 mV) | 249 / 216 | 260 / 235 | 238 / 198 | 272 / 242 | 227 / 190 |
 | Sense-amplifier step overshoot, up and back down, extracted (at most 5%) | 0 | 0 | 0 | 0 | 0 |
-| Sense offset sigma over cell current, 40 fixed seeds, schematic (at most 0.1) | | 0.0842 | | | |
-| Power, alternating writes and reads, schematic (at most 2.0 mW) | 1.507 | | | | |
-| Standby leakage a bit, schematic (at most 10 nA) | | | **12.38, missed** | | |
+| Sense offset sigma over cell current, 40 fixed seeds, extracted (at most 0.1) | | 0.0750 | | | |
+| Power, alternating writes and reads, extracted (at most 2.0 mW) | 1.591 | | | | |
+| Standby leakage a bit, extracted (at most 10 nA) | | | **12.82, missed** | | |
+| Model against transistors; controller bench, reset, flow | not built yet (pending) | | | | |
 
 Access is CLK to the last 50% crossing of Q into one sg13g2_dfrbp_1 D input and 20 fF of wire,
-over eight reads with opposite data back to back; every read was right at every corner. Standby
-leakage splits into the controller 1.113 uA, the bitcells 0.769 uA and the column circuits 1.288 uA.
-The drawn core (`signoff run signoff/colgroup.toml`): 4963 um2, 544 fF of wiring, zero DRC errors,
-LVS match of 75 devices and 25 ports, SIGNOFF PASS. The kit rules LU.b and wide-line spacing,
-measured on it by `layout/rules.py`: zero violations.
+over eight reads with opposite data back to back. Every read was right at every corner, and at
+ff, 1.32 V, -40 C (1.362 ns, extracted, `signoff sim`). With 10 fixed mismatch seeds at ss_cold
+(`make access-mismatch`, extracted) every read was right and access ranged from 3.608 to 4.173 ns.
+Standby leakage splits into the controller 1.113 uA, the bitcells 0.769 uA and the column circuits
+1.400 uA. The drawn core measures 4963 um2 with 544 fF of wiring. It has zero DRC errors and an LVS
+match of 75 devices and 25 ports. The kit rules LU.b and wide-line spacing, measured on it by
+`layout/rules.py`, show zero violations. Both planted faults were caught in the same run: the
+bitcell fault by read_snm and the layout fault by LVS. The pytest suite passed 122 tests.
 
 ![Drawn column group](doc/colgroup_layout.png)
 
