@@ -1,17 +1,4 @@
 // Altsen controller
-//
-// No reset pin: while CLK is low the input latches are transparent and every output is a function
-// of CLK and the latched inputs, so every output is defined after the first CLK-low phase.
-//
-// Phases come from CLK through kit cells instantiated by name and kept through synthesis:
-//   dA = CLK through dlygate4sd1_1, dC = dA through dlygate4sd3_1, dB = dC through dlygate4sd2_1
-//   act   = CLK | dC             PCHB = act, latch gate = !act
-//   WL[r] = dA & (Al[5:2] == r)  SE = dA & !WEl, WD/WDB = dA & WEl & (!Dl / Dl)
-//   LAT   = CLK & dB & !WEl      rises after WL, falls first when CLK falls
-//   CS[c] = (Al[1:0] == c)       from the latched address alone, CSB = !CS
-//   CLMPB = act & WEl
-// Order when CLK rises: latches close and PCHB rises, then WL, SE, WD/WDB (dA), then LAT (dB).
-// Order when CLK falls: LAT, then WL, SE, WD/WDB, then PCHB falls and the latches open (dC).
 
 module altsen_ctrl (
     input  logic       CLK,

@@ -1,16 +1,4 @@
-* altsen: the whole Altsen macro, 16 x 16 cells read and written as 64 words of 4 bits.
-* A level: included by decks after the blocks, the array and colgroup levels and the controller's
-* generated gate netlist (build/ctrl/altsen_ctrl.sp); never listed as a cell.
-* Word w = 4r + c, row r = A[5:2], column c = A[1:0]; bit i lives in group i, columns 4i..4i+3.
-* altsen_core has three supply pins, the controller's (VDDC), the bitcells' (VDDA) and the column
-* circuits' (VDDP: precharge, mux, csa, restore), so that the leakage bench can measure them apart;
-* altsen ties them to the one supply VDD. The write drivers have no supply pin; their leakage, and the
-* bitcells' access-device leakage from the bitlines, flow through the precharge from VDDP.
-* Estimated wire loads of the top level (no layout yet), each with its basis:
-*  PCHB, CLMPB, SE, LAT: run across the four groups, about 70 um of Metal3 at about 0.2 fF/um: 14 fF;
-*  CS0..3, CSB0..3: the same run, 14 fF each;
-*  WD/WDB: from the controller's edge to the group's write driver, about 30 um: 6 fF each;
-*  WL: the wire along the row is in the array level; the driver's side adds nothing here.
+* altsen: the whole macro, 64 words of 4 bits (a level, included by decks)
 .subckt altsen_core CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE Q0 Q1 Q2 Q3 VDDC VDDA VDDP VSS
 XCTRL CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -215,6 +215,40 @@ Open:
 - Yosys maps on the typical Liberty only; the chain's order is not timed by STA (R4): only these
   transistor runs show it.
 
+Summary of the controller's logic, as in `rtl/altsen_ctrl.sv`:
+
+```
+No reset pin: while CLK is low the input latches are transparent and every output is a function
+of CLK and the latched inputs, so every output is defined after the first CLK-low phase.
+
+Phases come from CLK through kit cells instantiated by name and kept through synthesis:
+  dA = CLK through dlygate4sd1_1, dC = dA through dlygate4sd3_1, dB = dC through dlygate4sd2_1
+  act   = CLK | dC             PCHB = act, latch gate = !act
+  WL[r] = dA & (Al[5:2] == r)  SE = dA & !WEl, WD/WDB = dA & WEl & (!Dl / Dl)
+  LAT   = CLK & dB & !WEl      rises after WL, falls first when CLK falls
+  CS[c] = (Al[1:0] == c)       from the latched address alone, CSB = !CS
+  CLMPB = act & WEl
+Order when CLK rises: latches close and PCHB rises, then WL, SE, WD/WDB (dA), then LAT (dB).
+Order when CLK falls: LAT, then WL, SE, WD/WDB, then PCHB falls and the latches open (dC).
+```
+
+The top level `spice/altsen.sp`:
+
+```
+A level: included by decks after the blocks, the array and colgroup levels and the controller's
+generated gate netlist (build/ctrl/altsen_ctrl.sp); never listed as a cell.
+Word w = 4r + c, row r = A[5:2], column c = A[1:0]; bit i lives in group i, columns 4i..4i+3.
+altsen_core has three supply pins, the controller's (VDDC), the bitcells' (VDDA) and the column
+circuits' (VDDP: precharge, mux, csa, restore), so that the leakage bench can measure them apart;
+altsen ties them to the one supply VDD. The write drivers have no supply pin; their leakage, and the
+bitcells' access-device leakage from the bitlines, flow through the precharge from VDDP.
+Estimated wire loads of the top level (no layout yet), each with its basis:
+ PCHB, CLMPB, SE, LAT: run across the four groups, about 70 um of Metal3 at about 0.2 fF/um: 14 fF;
+ CS0..3, CSB0..3: the same run, 14 fF each;
+ WD/WDB: from the controller's edge to the group's write driver, about 30 um: 6 fF each;
+ WL: the wire along the row is in the array level; the driver's side adds nothing here.
+```
+
 ## Bitcell
 
 `spice/bitcell.sp` is two equal halves, an inverter with its access device each, so that the
