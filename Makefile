@@ -21,7 +21,7 @@ decks:
 # The macro at the typical corner: writes two words and reads them eight times; prints the access
 # time, the wrong bits read and the timing chain's margins.
 typical: tools all
-	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 4 minutes"
+	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 3 minutes"
 	@start=$$(date +%s); signoff sim signoff/altsen.toml access --corner tt && \
 	  echo "make typical: done in $$(( $$(date +%s) - start )) s"
 

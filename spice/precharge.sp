@@ -1,7 +1,7 @@
 * precharge: precharge, equaliser and read clamps of one column
 .subckt precharge BL BLB PCHB CLMPB VDD
-* precharge 1.0/0.13, about 2 kohm: a written bitline of about 35 fF back from 0 V well inside
-* the CLK-low phase
+* precharge 1.0/0.13, about 2 kohm: a written bitline of about 35 fF back from 0 V within the
+* CLK-low phase (an estimate; the checkerboard's reads after writes pass at every corner)
 XMPB  BL  PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMPBB BLB PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMEQ  BL  PCHB BLB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

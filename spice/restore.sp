@@ -9,19 +9,19 @@ XSIN SEB SE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * input pair 64/0.5, 32 um2 each: the restore takes most of the offset budget at SO
 XR1 A1 SO  T1 VSS sg13_lv_nmos w=64u l=0.5u ng=8
 XR2 A2 SOB T1 VSS sg13_lv_nmos w=64u l=0.5u ng=8
-* tail 5/0.5 at full Vgs: about 590 uA for the whole restore at tt, a third of the macro's read
-* power; a 6/0.13 switch here gave 1.3 mA at tt and 2.5 mW in all. The 8/0.13 switch under it
-* holds the long device's drain low in standby, where alone it leaked about 100 nA at ff_hot.
+* tail 5/0.5 at full Vgs: about 590 uA for the whole restore at tt. A 6/0.13 switch here drew
+* 1.3 mA and took the macro to 2.5 mW. The 8/0.13 switch under it holds the long device's drain
+* low in standby; a long tail alone added about 120 nA a group at ff_hot.
 XRT1 T1 SE T0 VSS sg13_lv_nmos w=5u l=0.5u ng=1
 XRT0 T0 SE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * diodes 8/0.4 and cross-coupled 5.6/0.4: k = 0.7 at one length, below regeneration; 3.2 um2
-* diodes so that their mismatch reaches SO at about a third
+* diodes for matching
 XP1 A1 A1 VDD VDD sg13_lv_pmos w=8u l=0.4u ng=1
 XP2 A2 A2 VDD VDD sg13_lv_pmos w=8u l=0.4u ng=1
 XP3 A1 A2 VDD VDD sg13_lv_pmos w=5.6u l=0.4u ng=1
 XP4 A2 A1 VDD VDD sg13_lv_pmos w=5.6u l=0.4u ng=1
-* equalise A1/A2 while SE is low. With no tail current they rest near VDD and hold stage 2
-* off, so B starts a read low instead of jumping when SE rises.
+* equalise A1/A2 while SE is low. With no tail current they rest high, and stage 2 starts off,
+* so B leaves VSS only once the pair pulls one side down.
 XAEQ A1 SE A2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * stage 2: PMOS pair into an NMOS mirror, B low for SO > SOB
@@ -30,7 +30,7 @@ XR3 M A1 T2 VDD sg13_lv_pmos w=4u l=0.4u ng=1
 XR4 B A2 T2 VDD sg13_lv_pmos w=4u l=0.4u ng=1
 XRT2 T2 SEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * mirror 2/0.45: at balance B sits at the next inverter's threshold, so B rises and falls
-* equally fast (0.67 ns each way after a 20 mV reversal at ss_cold)
+* equally fast (about 0.69 ns each way after a 20 mV reversal at ss_cold, restore alone)
 XN5 M M VSS VSS sg13_lv_nmos w=2u l=0.45u ng=1
 XN6 B M VSS VSS sg13_lv_nmos w=2u l=0.45u ng=1
 * hold B low while SE is low. Held high, B fed the mirror backwards through XR4, T2 and

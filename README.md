@@ -81,7 +81,7 @@ that everything that failed is on the pending list, `signoff/pending`.
 
 Run the macro at the typical corner. It builds the controller and the drawn core, writes two words,
 reads them eight times and prints the access time, the wrong bits read and the timing chain's
-margins, in about 4 minutes:
+margins (3 min 19 s and 2.119 ns, extracted, in a fresh clone of 56ad966):
 
     make typical
 

@@ -401,18 +401,20 @@ saved, read of 1010 after 0101 at the CLK edge of 38 ns, schematic.
 
 | At ss_cold, read at 38 ns (CLK + ns) | First cut | Second cut |
 |---|---|---|
-| SO - SOB when SE rises | +85 mV (the last read's direction) | +0.5 mV |
-| SE 50% / 10-90% | +0.75 / 0.54 ns | +0.74 / 0.20 ns (the controller's buf_16) |
-| SO - SOB at +1.0 / +1.5 / +2.0 | +55 / +6.5 / -10.9 mV | -3 / -15 / -22 mV |
-| A1, A2 when SE rises | 0.02 V (held at VSS) | 0.68 V, equal |
-| B | jumps to 0.7 V at +1.0, wanders 0.45 to 0.7 V until +2.3 | rises once, crosses 0.54 V at +1.5 |
+| SO - SOB when SE rises | +85 mV (the last read's direction) | +1.3 mV |
+| SE 50% / 10-90% | +0.75 / 0.54 ns | +0.75 / 0.20 ns (the controller's buf_16) |
+| SO - SOB at +1.0 / +1.5 / +2.0 | +55 / +6.5 / -10.9 mV | -1.9 / -12.4 / -17.6 mV |
+| A1, A2 when SE rises | 0.02 V (held at VSS) | 0.69 and 0.71 V |
+| B | jumps to 0.7 V at +1.0, wanders 0.45 to 0.7 V until +2.3 | rises once: 0.49 V at +1.5, 0.90 V at +2.0 |
 | L | reverses twice | falls once |
-| last Q crossing, bits 0 and 2 / bits 1 and 3 | +2.885 / +2.785 | +2.249 / +1.944 |
+| last Q crossing, bits 0 and 2 / bits 1 and 3 | +2.885 / +2.785 | +2.237 / +1.939 |
 
-The second-cut waveform rows are from a hand run whose controller netlist had the SE driver doubled
-(two inv_8 from a nand2_2), standing in for the controller's own sharper SE; without it SE took
-1.0 ns and the read 2.319 ns. The SE row is from the access bench with the controller's buf_16
-(`signoff sim signoff/altsen.toml access`, schematic), whose worst read at ss_cold is 2.254 ns.
+Both columns are hand runs of the access deck cut to 46 ns with group 0's nodes saved, on the
+schematic: the first cut at 0afff5e, the second cut on the tree at e6bb7e1 (the final restore and
+csa with their wire estimates, and the controller with its buf_16 on SE). The SE 10-90% time of the
+second cut is meas.access's figure from the access bench of that tree, whose worst read at ss_cold
+is 2.254 ns. During the design, a stand-in controller netlist with the SE driver doubled served
+before the controller's own fix landed.
 
 Causes and fixes:
 - SO/SOB kept the last read's difference. With SE low, X floats and M3/M4 carry nothing, so
@@ -422,13 +424,14 @@ Causes and fixes:
   3.6/0.5) and the 32/0.5 pair's drain and Miller capacitance put about 100 fF on A1/A2, driven by
   loads in weak inversion. In a restore-only bench (SO/SOB from stiff sources reversing 20 mV,
   ss_cold) B crossed 0.97 ns after the reversal. Fix: loads at L = 0.4 (8/0.4 diodes, 5.6/0.4
-  cross-coupled, k = 0.7) and a 4/0.5 tail; 0.67 ns in the same bench, both directions.
+  cross-coupled, k = 0.7), a 64/0.5 pair, and a 5/0.5 tail over an 8/0.13 switch; 0.688 ns in the
+  same bench, both directions.
 - B jumped when SE rose. A1/A2 rested at VSS, so both stage-2 PMOS started fully on. Fix: the loads'
   header is gone and A1/A2 are equalised by a PMOS while SE is low; with no tail current they rest
   near VDD, stage 2 starts off, and B leaves VSS only when the pair pulls one side down.
 - Reads of 0 were slower than reads of 1 (B starts low and must rise to the next inverter's
   threshold). Fix: a 2/0.45 mirror, so that at balance B sits at that threshold; in the restore-only
-  bench B then rises and falls 0.672 ns after the reversal, against 0.803 and 0.723 ns with 6/0.45.
+  bench B then rises and falls 0.672 ns after the reversal, against 0.803 and 0.723 ns with 6/0.45 (both with a 4/0.5 tail).
 
 What was tried and dropped, each in the restore-only bench or the restore's offset bench (a DC sweep
 of SO - SOB with the kit's mismatch section, 20 or 30 seeds, ss_cold; hand runs):
@@ -437,7 +440,8 @@ of SO - SOB with the kit's mismatch section, 20 or 30 seeds, ss_cold; hand runs)
   the cell current, over the row.
 - A 64/0.5 pair with a 6/0.13 tail: offset 0.0818 of the cell current (sa_offset, 40 seeds), 0.53 ns,
   but 1.30 mA a bit at tt, and the power bench at tt gave 2.53 mW against 2.0. With a 3/0.5 tail it
-  drew 456 uA and gave 1.68 mW, at 0.91 ns. The 4/0.5 tail, 580 uA at tt, is the compromise.
+  drew 456 uA and gave 1.68 mW, at 0.91 ns. A 4/0.5 tail (575 uA at tt) was the compromise; stacked
+  under an 8/0.13 switch for leakage it became 5/0.5 (586 uA at tt, 0.688 ns).
 - A longer input pair of the same area (24/1, 16/1.5): slower at equal current (0.86 and 1.07 ns).
 - The csa enabled from CLK rather than with WL (SE 0.25 ns earlier): the read moved by under 20 ps,
   since SO/SOB's common mode was not what held the signal back.
