@@ -27,6 +27,7 @@ module altsen_core_model (
   int   decision_id [0:3];
   logic decided_value [0:3];
   bit   decided [0:3];
+  real  t_decided [0:3];
 
   // one wordline high, or none
   function automatic int open_row();
@@ -60,11 +61,18 @@ module altsen_core_model (
     return i_cell * (1.0 - n_sigma * offset_sigma);
   endfunction
 
-  function automatic real sense_time(real v_need);
+  function automatic real sense_time();
     real v_settled;
     v_settled = r_t * (signal_current() < 0.0 ? -signal_current() : signal_current());
     if (v_settled <= v_need) return -1.0;
     return -tau * $ln(1.0 - v_need / v_settled);
+  endfunction
+
+  function automatic real latch_delay(logic value, real since_decision);
+    real through_latch, through_restore;
+    through_latch = (value === 1'b1) ? t_lat_q_rise : t_lat_q_fall;
+    through_restore = ((value === 1'b1) ? t_out_rise : t_out_fall) - since_decision;
+    return (through_restore > through_latch) ? through_restore : through_latch;
   endfunction
 
   // writes: the driver pulls one data line low through the open column with the clamps off
@@ -97,26 +105,28 @@ module altsen_core_model (
       decided[i] = 0;
       stored[i] = (row >= 0 && column >= 0) ? bitcell[row * 16 + 4 * i + column] : 1'bx;
       reversed[i] = signal_current() < 0.0;
-      t_sense[i] = sense_time(stored[i] ^ reversed[i] ? v_need_rise : v_need_fall);
+      t_sense[i] = sense_time();
       if (t_sense[i] >= 0.0 && stored[i] !== 1'bx)
         decision_id[i] <= #(t_sense[i]) read_id;
     end
   end
 
-  // the restore decides; the latch passes it now or when it opens
+  // the restore decides; the latch passes it now, or when it opens
   for (genvar i = 0; i < 4; i++) begin : g_bit
     always @(decision_id[i]) if (decision_id[i] == read_id && reading) begin
       decided_value[i] = reversed[i] ? ~stored[i] : stored[i];
       decided[i] = 1;
+      t_decided[i] = $realtime;
       if (LAT === 1'b1)
         Q[i] <= #(decided_value[i] === 1'b1 ? t_out_rise : t_out_fall) decided_value[i];
     end
   end
 
+  // Q moves once the decision has passed B1 and the latch is open, whichever is later
   always @(posedge LAT)
     for (int i = 0; i < 4; i++)
       if (decided[i])
-        Q[i] <= #(decided_value[i] === 1'b1 ? t_out_rise : t_out_fall) decided_value[i];
+        Q[i] <= #(latch_delay(decided_value[i], $realtime - t_decided[i])) decided_value[i];
 
   // A latch that closes before the restore has decided holds an unknown.
   always @(negedge LAT)

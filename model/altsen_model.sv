@@ -34,8 +34,8 @@ module altsen_model (
   end
 
   // Read access is the sum of these terms (sense_time in the core):
-  //   CLK to WL  +  sensing until SO - SOB reaches v_need  +  restore decision to Q,
-  // or, when the restore decides before LAT opens, CLK to LAT + decision to Q.
+  //   the later of CLK to WL and CLK to SE  +  sensing until SO - SOB reaches v_need  +  t_out,
+  // or, when the restore decides before LAT opens, CLK to LAT  +  t_lat_q.
   always @(posedge CLK) begin
     open_latches <= 0;
     PCHB <= 1;

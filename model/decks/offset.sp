@@ -1,0 +1,33 @@
+Altsen model: one mismatch sample of the sensing path's offset
+* The read state of one group with every wordline low, and a DC sweep of a test current sink on
+* BLB0 (positive sinks from BLB0, as a cell reading 1 does). offset.txt holds the current and q.
+
+XC0 BL0 BLB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
+.include benches/group.sp
+
+* read state through kit buffers
+VHI PHI 0 {vdd}
+VLO PLO 0 0
+XB1 PCHB PHI VDDL VSS sg13g2_buf_2
+XB2 CLMPB PLO VDDL VSS sg13g2_buf_2
+XB3 CS0 PHI VDDL VSS sg13g2_buf_2
+XB4 CSB0 PLO VDDL VSS sg13g2_buf_2
+XB5 CS1 PLO VDDL VSS sg13g2_buf_2
+XB6 CS2 PLO VDDL VSS sg13g2_buf_2
+XB7 CS3 PLO VDDL VSS sg13g2_buf_2
+XB8 CSB1 PHI VDDL VSS sg13g2_buf_2
+XB9 CSB2 PHI VDDL VSS sg13g2_buf_2
+XB10 CSB3 PHI VDDL VSS sg13g2_buf_2
+XB11 SE PHI VDDL VSS sg13g2_buf_2
+XB12 LAT PHI VDDL VSS sg13g2_buf_2
+
+ITEST BLB0 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(q)
+dc ITEST -20u 20u 0.1u
+wrdata offset.txt v(q)
+.endc
+.end
