@@ -1,15 +1,6 @@
-csa_op: operating point of the csa in one group's sensing path (Altsen development bench)
-* One group: 4 columns of array.sp, with row 0 of column 0 open (its cell holds a 1 and sinks current
-* from BLB0) and every other wordline low; the colgroup level (precharge x4, colmux4 with column 0
-* selected, csa, restore, their wire estimates); the restore's Q into one sg13g2_dfrbp_1 D input and
-* 20 fF of wire. The read operating point: PCHB high, CLMPB low, CS0 high, SE high, LAT high.
-* The operating point is a settled transient (6 ns, every cell's state set by .ic), since an .op of
-* the array can land on a metastable cell; device figures are read at its last point.
-* A second csa and restore (XSP, XRP), held at the first one's node voltages, measure C(SO) as the
-* capacitance from SO to every other node held still (an ac source on SO), Miller of the restore included.
-* Prints each quad device's Vsg, overdrive Vsg-|Vth|, gm and current, the loop gain gm1/(gm3+gm5),
-* C(SO) and C(SO)/gm (gm of M3, the load on the side that carries more current, and of M4), the clamp,
-* mux and enable drops, and the share of the cell current that reaches the csa. Figures not judged.
+Altsen csa_op bench: operating point of the csa in one sensing path
+* Development bench, not judged. The operating point is a settled transient, because an .op of the
+* array can land on a metastable cell.
 
 * four columns; only column 0's row 0 open
 XC0 BL0 BLB0 WLON 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column

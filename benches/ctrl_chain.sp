@@ -1,16 +1,6 @@
-Altsen controller: timing chain margins on transistors, one write cycle then one read cycle
-* Development bench of altsen_ctrl: the generated gate netlist on the kit cells' transistors, driving
-* four column groups and write drivers on their own schematics, so that CS, CSB, PCHB, CLMPB, SE and
-* LAT see their real gates. Each wordline is a 20 fF estimate (16 cells' access gates and 8 fF of
-* wire), each bitline 50 fF (16 cells' junctions and 10 fF of wire). Run from the repo root after
-* `make ctrl`: ngspice -b benches/ctrl_chain.sp. Corner: edit the .lib section, vdd and .temp.
-*
-* CLK low 0-4 ns, write cycle high 4-8 ns, low 8-12 ns, read cycle high 12-16 ns, low 16-20 ns.
-*   write: A = 5 (row 1, column 1), WE = 1, D = 0101
-*   read: A = 46 (row 11, column 2), WE = 0, D = 1010; the inputs change 0.5 ns before the edge
-* Figures in ns from 50% crossings, CLK being the macro's pin after the bench's buf_8. A column is
-* closed once its CSB is above vdd - 0.3 V (CS below 0.3 V). Column 1, selected in the write, is the
-* one that closes for the read; columns 0 and 3 stay closed from the first CLK-low phase.
+Altsen ctrl_chain bench: the controller's timing chain on transistors
+* Development bench, run by hand after `make ctrl`: ngspice -b benches/ctrl_chain.sp. Set the
+* corner in the .lib line, vdd and .temp.
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
@@ -29,7 +19,9 @@ Altsen controller: timing chain margins on transistors, one write cycle then one
 VDD vdd 0 {vdd}
 VDB vdb 0 {vdd}
 
-* sources with 100 ps edges; CLK through sg13g2_buf_8, the other inputs through sg13g2_buf_1
+* sources with 100 ps edges; CLK through sg13g2_buf_8, the other inputs through sg13g2_buf_1.
+* A write of 0101 to word 5 (row 1, column 1) in 4-8 ns, then a read of word 46 (row 11, column 2)
+* in 12-16 ns, whose inputs change 0.5 ns before the edge.
 VCK ckp 0 PWL(0 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 12n 0 12.1n {vdd} 16n {vdd} 16.1n 0)
 XBCK clk ckp vdb 0 sg13g2_buf_8
 VA0 a0p 0 PWL(0 {vdd} 11.4n {vdd} 11.5n 0)
@@ -61,7 +53,7 @@ XDUT clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we
 + cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 pchb clmpb se lat
 + wd0 wd1 wd2 wd3 wdb0 wdb1 wdb2 wdb3 vdd 0 altsen_ctrl
 
-* wordlines
+* wordlines: 20 fF each, 16 access gates and 8 fF of wire
 CWL0 wl0 0 20f
 CWL1 wl1 0 20f
 CWL2 wl2 0 20f
@@ -79,7 +71,7 @@ CWL13 wl13 0 20f
 CWL14 wl14 0 20f
 CWL15 wl15 0 20f
 
-* column groups, write drivers, bitlines and Q loads
+* column groups, write drivers, bitlines (50 fF: 16 junctions and 10 fF of wire) and Q loads
 XG0 bl0_0 blb0_0 bl0_1 blb0_1 bl0_2 blb0_2 bl0_3 blb0_3 pchb clmpb
 + cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 se lat dl0 dlb0 q0 vdd 0 colgroup
 XW0 dl0 dlb0 wd0 wdb0 0 wdrv

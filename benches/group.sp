@@ -1,10 +1,5 @@
-* group.sp: the fixture that the sensing-path benches (csa_op, sa_step, sa_offset) share, included
-* after each deck's own column 0 (XC0, whose wordlines and VSS the deck chooses).
-* One column group: columns 1 to 3 of array.sp with every wordline low; the colgroup level (precharge
-* x4, colmux4, csa, restore, their wire estimates) with its control inputs PCHB, CLMPB, CS0..3,
-* CSB0..3, SE and LAT left to the deck; the write driver on DL/DLB, held off; Q into one
-* sg13g2_dfrbp_1 D input (clock low, reset off) and 20 fF of wire. Supplies: VDD for the macro's
-* blocks, VDDL for the bench's drivers and load.
+* Altsen group fixture: columns 1 to 3, the colgroup level, the write driver and Q's load
+* Included after the deck's own column 0; the deck drives PCHB, CLMPB, CS0..3, CSB0..3, SE and LAT.
 .include spice/bitcell.sp
 .include spice/array.sp
 .include spice/precharge.sp

@@ -1,14 +1,4 @@
-sa_offset: input-referred current offset of one group's sensing path (Altsen sense_offset)
-* The whole sensing path of one group under mismatch: 4 columns of array.sp, the colgroup level
-* (precharge x4, colmux4 with column 0 selected, csa, restore with LAT high, wire estimates), the
-* write driver off on DL/DLB, Q into one sg13g2_dfrbp_1 D input and 20 fF. Read state held: PCHB
-* high, CLMPB low, CS0 high, SE high, LAT high.
-* (a) every wordline low; a .dc sweep of a test current sink on BLB0 (positive sinks from BLB0, as a
-*     cell reading 1 does) from -50 uA to 50 uA; offset_sweep.txt holds the current and q.
-* (b) then row 0 of column 0 opens (its cell holds a 1), the test current is 0, and a settled
-*     transient reads that real cell's read current through its column's own VSS source (the other
-*     15 cells of the column leak a few nA into it); offset_icell.txt holds it, positive, last.
-* The post script meas.offset finds where q crosses vdd/2.
+Altsen sa_offset bench: input-referred current offset of one sensing path
 
 * column 0's cells on their own 0 V source: the read current of its open cell flows through it
 VSSC0 VSSC0 0 0
@@ -32,14 +22,14 @@ XB9 CSB2 PHI VDDL VSS sg13g2_buf_2
 XB10 CSB3 PHI VDDL VSS sg13g2_buf_2
 XB11 SE PHI VDDL VSS sg13g2_buf_2
 XB12 LAT PHI VDDL VSS sg13g2_buf_2
-* row 0 of column 0: low for (a), opened for (b)
+* row 0 of column 0: low for the sweep, opened for the cell current
 VWL0 PWL0 0 0
 XB13 WL0 PWL0 VDDL VSS sg13g2_buf_2
 
 * test current sink on BLB0
 ITEST BLB0 0 0
 
-* the cell that (b) reads holds a 1; the others of column 0 hold a checkerboard (none left
+* the cell read holds a 1; the others of column 0 hold a checkerboard (none left
 * metastable to draw current through the same source)
 .ic v(xc0.x0.q)={vdd} v(xc0.x0.qb)=0 v(xc0.x1.q)={vdd} v(xc0.x1.qb)=0 v(xc0.x2.q)=0 v(xc0.x2.qb)={vdd} v(xc0.x3.q)={vdd} v(xc0.x3.qb)=0
 .ic v(xc0.x4.q)=0 v(xc0.x4.qb)={vdd} v(xc0.x5.q)={vdd} v(xc0.x5.qb)=0 v(xc0.x6.q)=0 v(xc0.x6.qb)={vdd} v(xc0.x7.q)={vdd} v(xc0.x7.qb)=0
@@ -50,10 +40,10 @@ ITEST BLB0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(q) v(vdd) vssc0#branch
-* (a)
+* sweep a test current with every wordline low; q crosses vdd/2 at the offset
 dc ITEST -50u 50u 0.1u
 wrdata offset_sweep.txt v(q)
-* (b)
+* read the open cell's current through its column's own VSS source
 alter ITEST dc = 0
 let vddv = v(vdd)[0]
 alter VWL0 dc = vddv

@@ -1,18 +1,4 @@
-sa_step: current step into the sensing path, up and back down (Altsen sense_stability)
-* One group's sensing path: 4 columns of array.sp with every wordline low, the colgroup level
-* (precharge x4, colmux4 with column 0 selected, csa, restore with its feedback on SO/SOB, wire
-* estimates), the write driver off on DL/DLB, Q into one sg13g2_dfrbp_1 D input and 20 fF.
-* A test current sink on BLB0 stands in for the cell: it steps from 0 up to the read current of a
-* real bitcell of the same deck (XCA, bitlines held 40 mV below vdd, measured first) and back to 0,
-* with 100 ps edges, each level held 10 ns with SE high.
-* overshoot_pct: the worse of the two overshoots of d = v(SO) - v(SOB) past its settled level, in %
-* of the step d1 - d0 (d0, d1, d2: d just before the up step, before the down step, at the end);
-* a response with no overshoot (the peak is the settled level, to rounding) prints 0.
-* A loop that latched does not come back: if |d2 - d0| > 2% of the step, or the step is under 1 mV,
-* or a measure fails, the bench prints overshoot_pct = 100 or more, never a small value. A loop with
-* gain under one settles to far within 0.1% in the 10 ns hold; 2% is tighter than 10% because a loop
-* with gain just over one holds only a small state at zero input (a hand run with M3/M4 at 8 um came
-* back to within 4.9% of a 190 mV step).
+Altsen sa_step bench: current step into the sensing path, up and back down
 
 XC0 BL0 BLB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
 * the rest of the group, its write driver and Q's load (benches/group.sp)
@@ -60,6 +46,10 @@ let icell = vssa#branch[length(time)-1]
 let icell_ua = icell * 1e6
 echo "sa_step: reference cell read current $&icell_ua uA"
 alter gstep gain = icell
+* overshoot_pct is the worse overshoot of SO - SOB past its settled level over the step. A loop
+* that latched does not come back, so a return beyond 2% of the step, a step under 1 mV or a failed
+* measure prints 100 or more, never a small value. A loop with gain just over one holds only a small
+* state at zero input (M3/M4 at 8 um came back within 4.9% of a 190 mV step), hence 2% and not 10%.
 * 2) the step
 tran 5p 26n
 let vd = v(xg.so) - v(xg.sob)

@@ -1,49 +1,4 @@
-"""Read access of the whole macro, CLK edge to the last 50% crossing of Q, and the timing chain's margins.
-
-    python3 -m meas.access FILE --vdd V --reads READS
-
-FILE is a transient wrdata file with columns time, clk, q0..q3 and, optionally, wl (the selected
-wordlines' OR, or one wordline, e.g. v(xmac.xcore.wl5)), lat and pchb. READS lists one read a line:
-``<time of the CLK rising edge in ns> <expected word, 4 binary digits, q3 first>``; '#' starts a
-comment.
-
-For each read:
-- edge: the first 50% rising crossing of CLK at or after (listed time - 0.5 ns); it must lie within
-  0.5 ns of the listed time, or the reads file and the bench disagree and the script fails;
-- the read's window runs from the edge to the earlier of edge + 8 ns and the next CLK rising edge;
-- for each bit, the last 50% crossing of q in the window; access = crossing - edge; a bit with no
-  crossing did not move and has no access time;
-- the bit's level is sampled 0.1 ns before the window's end (just before the next rising edge, or
-  edge + 7.9 ns) and must equal the expected bit; a level between 20% and 80% of vdd is no logic
-  level and counts as a wrong bit.
-
-Prints read_errors (wrong bits), access_ns (the worst access over all bits of all reads that moved)
-and reads (the count). access_ns is printed as 'failed' when any bit is wrong, or when no read moved
-any bit (then there is no access to measure); both still exit 0.
-
-Chain margins over all cycles, where the columns exist (a cycle runs from one CLK rising edge to
-the next; the first 50% rise of WL, LAT and the first 50% fall of each after its rise, and the
-first 50% fall of PCHB, within the cycle; only cycles in which WL rises count, and for LAT only those
-in which LAT rises too):
-- lat_after_wl_ns = min(LAT rise - WL rise)
-- lat_fall_before_wl_ns = min(WL fall - LAT fall)
-- wl_fall_before_pchb_ns = min(PCHB fall - WL fall)
-- clk_to_wl_ns = max(WL rise - CLK edge)
-A complete cycle in which WL or LAT rose and did not fall (or PCHB did not fall) prints the margin
-as 'failed' with the reason on stderr; the last cycle, cut off by the end of the data, is skipped.
-
-Column margins, where the file has any of csb0..csb3 or cs0..cs3 (then all four of that kind must
-be there), over the complete cycles in which WL rises and falls. A column is selected when its CSB
-is below 50% (CS above 50%) at WL's 50% fall; exactly one column must be. An unselected column is
-closed from the last time its CSB rose through vdd - 0.3 V (its CS fell through 0.3 V) before WL's
-fall, and must be past that level at WL's fall; a column past it since the start of the data
-counts as closed from the start.
-- csb_before_wl_ns = min(WL rise - the last unselected CSB closing), cs_before_wl_ns the same for CS
-- csb_before_wd_ns, cs_before_wd_ns: the same to the first 50% rise of WD or WDB (columns wd0, wdb0,
-  or either) in the cycles where one rises
-SE, where the file has se: se_rise_ns = max(10-90% rise time of SE), se_after_wl_ns = min(SE 50%
-rise - WL rise), over the cycles where both rise.
-"""
+"""Read access of the whole macro and the timing chain's margins."""
 
 import argparse
 import re
@@ -252,7 +207,13 @@ def se_figures(tab, t, clk_edges, vdd):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m meas.access", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        prog="python3 -m meas.access", description=__doc__,
+        epilog="Prints read_errors, access_ns (CLK edge to the last 50% crossing of Q, worst over all "
+               "bits that moved; 'failed' on any wrong bit), reads, the chain margins "
+               "(lat_after_wl_ns, lat_fall_before_wl_ns, wl_fall_before_pchb_ns, clk_to_wl_ns), the "
+               "column margins (csb_before_wl_ns, cs_before_wl_ns, csb_before_wd_ns, cs_before_wd_ns) "
+               "and se_rise_ns, se_after_wl_ns, each where its columns exist.")
     ap.add_argument("file", help="wrdata file: time clk q0..q3 [wl lat pchb]")
     ap.add_argument("--vdd", type=float, required=True, help="supply in volts; 50%% is vdd/2")
     ap.add_argument("--reads", required=True, help="reads file: '<edge ns> <q3..q0>' a line")

@@ -1,17 +1,4 @@
-"""Input-referred current offset of the sensing path, from a DC sweep of a test current.
-
-    python3 -m meas.offset --sweep FILE --icell FILE --vdd V
-
---sweep: a wrdata file whose first column is the swept test current in amperes (ngspice names it
-i-sweep) and which has a column q (or v(q)), the path's output voltage. The sweep must be strictly
-monotonic. q must cross vdd/2 exactly once over the sweep; the crossing, by linear interpolation
-between the two samples around it, is the input-referred offset: the test current at which the
-output sits at its switching point. Its sign is the sign of the test current as the bench applies
-it (no crossing, or more than one, fails).
---icell: a wrdata file whose last row's last column is the cell read current in amperes, positive.
-
-Prints offset_ua (signed), icell_ua and offset_over_icell (signed ratio).
-"""
+"""Input-referred current offset of the sensing path."""
 
 import argparse
 
@@ -23,7 +10,11 @@ PROG = "meas.offset"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m meas.offset", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        prog="python3 -m meas.offset", description=__doc__,
+        epilog="The offset is the test current at which q crosses vdd/2, interpolated linearly; "
+               "exactly one crossing is allowed. Prints offset_ua (signed), icell_ua and "
+               "offset_over_icell.")
     ap.add_argument("--sweep", required=True, help="wrdata file: test current (first column), q")
     ap.add_argument("--icell", required=True, help="wrdata file: cell read current (last row, last column)")
     ap.add_argument("--vdd", type=float, required=True, help="supply in volts; the threshold is vdd/2")

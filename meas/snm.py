@@ -1,37 +1,4 @@
-"""Read static noise margin of the bitcell from its butterfly curves.
-
-    python3 -m meas.snm FILE
-
-FILE is a DC wrdata file with columns vin, qa and qb (with or without v(); other columns, such as
-ngspice's v-sweep, are ignored): qa = f1(vin) is half-cell 1's output with vin on its input, and
-qb = f2(vin) is half-cell 2's output with the same vin on its input, both halves with their
-wordline on and their bitlines at the read level. The butterfly is curve 1, (x, y) = (vin, f1(vin)),
-and curve 2, (x, y) = (f2(vin), vin).
-
-Method (the 45-degree rotation of Seevinck, List and Lohstroh, "Static-noise margin analysis of MOS
-SRAM cells", 1987, done exactly on the piecewise-linear data): every line of slope +1, y = x + c,
-meets each decreasing curve exactly once, curve 1 at x1(c) and curve 2 at x2(c). The square with
-one corner on each curve and its diagonal on that line has side D(c) = x1(c) - x2(c), and it lies
-between the curves because both curves decrease. So the largest square in a lobe is the largest
-|D| over the lines that cross that lobe. D is piecewise linear in c with its breaks where the line
-passes a sample of either curve, so its maximum is taken exactly over those breaks.
-
-Lobes: D > 0 in the upper-left lobe (lobe 1: qa high, vin low) and D < 0 in the lower-right lobe
-(lobe 2: qb high). A bistable cell's curves cross three times: the metastable crossing, where D
-goes from negative (below) to positive (above) as c rises, splits the lobes, and
-snm_lobe1 = max D above it, snm_lobe2 = max(-D) below it, each positive. Each lobe must be closed by
-its stable crossing within the sweep, or the script fails.
-A cell with one stable state has no metastable crossing: the split is then the diagonal y = x
-(c = 0, where a matched cell's metastable point lies), and the lobe that has vanished gets
-max D (or max -D) on its side, which is zero or negative: the size of the square gap that a noise
-voltage would first have to close. It is printed as measured, not as a failure.
-
-Prints read_snm_mv (the smaller lobe), snm_lobe1_mv and snm_lobe2_mv.
-Fails when a column is missing, the data are garbled, non-finite or fewer than 10 rows, vin is not
-strictly monotonic, a curve is not decreasing overall (it must fall by at least half the swept
-range, and never rise by more than 1% of it), a curve rises faster than vin anywhere (the line of
-slope +1 would meet it twice), the curves do not cross, or they cross more than three times.
-"""
+"""Read static noise margin from the butterfly curves."""
 
 import argparse
 
@@ -60,7 +27,14 @@ def check_decreasing(vin, q, name):
 
 
 def lobes(vin, qa, qb):
-    """(lobe1, lobe2) in volts, by the rotated-axes method described in the module docstring."""
+    """(lobe1, lobe2) in volts.
+
+    The butterfly is curve 1, (vin, qa), and curve 2, (qb, vin). Every line y = x + c meets each
+    decreasing curve once, at x1(c) and x2(c), and the largest square between the curves on that
+    diagonal has side x1 - x2 (the 45-degree rotation of Seevinck, List and Lohstroh, "Static-noise
+    margin analysis of MOS SRAM cells", 1987). D = x1 - x2 is piecewise linear in c, so its extremes
+    lie on the samples' breaks. The metastable crossing splits the lobes; a cell with one stable
+    state is split at c = 0 and its lost lobe is reported as measured (zero or negative)."""
     g1 = qa - vin            # curve 1: c = y - x at each sample; must fall strictly with vin
     h2 = vin - qb            # curve 2: c = y - x = vin - f2(vin); must rise strictly with vin
     if np.any(np.diff(g1) >= 0):
@@ -114,7 +88,8 @@ def lobes(vin, qa, qb):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m meas.snm", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m meas.snm", description=__doc__,
+                                 epilog="Prints read_snm_mv (the smaller lobe), snm_lobe1_mv and snm_lobe2_mv.")
     ap.add_argument("file", help="DC wrdata file with columns vin, qa, qb")
     args = ap.parse_args(argv)
     tab = read(args.file, min_rows=MIN_ROWS)

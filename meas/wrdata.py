@@ -1,17 +1,4 @@
-"""Shared reader for ngspice wrdata files, and the waveform helpers of the measurements.
-
-A file is written with ``set wr_singlescale`` and ``set wr_vecnames``: one header line of vector
-names (``time v(clk) v(q0)``, ``v-sweep v(vin) qa``, ...), then rows of numbers, one column a name.
-The reader is strict: a missing or empty file, a header that is not one name a column, a duplicated
-name (a file written without wr_singlescale repeats the scale), a row with the wrong number of
-fields, a field that is not a number, and a value that is not finite (nan, inf) are all errors.
-Blank lines are skipped.
-
-Names are compared in lower case with a ``v(...)`` wrapper removed, so ``v(Q0)`` and ``q0`` are the
-same column. A bench may write a net by its hierarchical name (``v(xmac.xcore.lat)``): a name that
-matches no column exactly is looked for as the last dot-separated part of one column's name, and
-must then match exactly one column.
-"""
+"""ngspice wrdata reader and waveform helpers."""
 
 import math
 import os

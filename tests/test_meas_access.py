@@ -1,12 +1,4 @@
-"""Known-answer tests of meas/access.py on synthetic waveforms.
-
-Every edge is a 100 ps linear ramp centred on a chosen time, so each 50% crossing lies exactly at
-that time. CLK rises (50%) at 6, 14, 22, 30 and 38 ns and falls 4 ns later; the reads file lists
-the reads 50 ps before their edges, as a PWL bench lists the start of the CLK ramp. The access of a
-bit is the time of its last crossing after the edge, so a wrong edge (the falling one, or the
-listed time instead of the crossing) or a factor of 2 moves the answer by far more than the 1 ps
-tolerance.
-"""
+"""Known-answer tests of the access script."""
 
 import subprocess
 import sys
@@ -18,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 NS = 1e-9
+# Every edge is a 100 ps ramp centred on its time, so each 50% crossing lies exactly there, and
+# the reads file lists each read 50 ps before its CLK edge, as a PWL bench does.
 EDGES = [6.0, 14.0, 22.0, 30.0, 38.0]
 T = np.round(np.arange(0, 4201) * 10e-12, 15)     # 0..42 ns in 10 ps steps
 

@@ -1,11 +1,4 @@
-"""Known-answer tests of meas/offset.py.
-
-The synthetic sensing path's output is piecewise linear in the test current,
-q = clip(vdd/2 - k (i - i0), 0, vdd), so it crosses vdd/2 exactly at i0, and linear interpolation
-between samples has no error. Offsets of both signs, outputs of both slopes and sweeps in both
-directions; the cell-current file has a different value in its first row and first column, so that
-only its last row's last column gives the expected ratio.
-"""
+"""Known-answer tests of the offset script."""
 
 import subprocess
 import sys

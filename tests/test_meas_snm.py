@@ -1,18 +1,4 @@
-"""Known-answer tests of meas/snm.py: butterflies of two ideal clipped-linear inverters.
-
-Inverter f(v) = clip(m - g (v - t), lo, hi). The largest squares were found by hand (the maximum of
-the rotated-frame separation lies at a knee of one curve; see each case):
-- both inverters m = 0.6, t = 0.6, g = 4, rails 0 and 1.2 V: the linear region is 0.45..0.75 V, and
-  each lobe holds the square [0, 0.45] x [0.75, 1.2]: 450 mV.
-- half 2 with t = 0.7 (linear 0.55..0.85 V): lobe 1 (qa high) is the square from (0.08, 0.83) on
-  curve 2 to curve 1's knee (0.45, 1.2), 370 mV; lobe 2 (qb high) is from curve 1 at (0.73, 0.08) to
-  curve 2's knee (1.2, 0.55), 470 mV. Swapping the halves swaps the lobes.
-- one stable state: half 1 m = 0.6, t = 0.25 (linear 0.10..0.40 V, rails 0, 1.2); half 2 m = 0.8,
-  t = 0.6, low rail 0.4 V (linear 0.5..0.7 V, a read-disturbed low level above half 1's threshold).
-  The curves meet only at (1.2, 0). On lobe 1's side of the diagonal the separation is largest
-  where the line y = x + 0.3 passes curve 2's knee (0.4, 0.7) and meets curve 1 at (0.26, 0.56):
-  -140 mV. Lobe 2: the line y = x - 0.4 from curve 1's knee (0.4, 0) to curve 2 at (0.96, 0.56): 560 mV.
-"""
+"""Known-answer tests of the noise-margin script."""
 
 import subprocess
 import sys
@@ -53,12 +39,16 @@ def check(figs, read, lobe1, lobe2):
     assert figs["snm_lobe2_mv"] == pytest.approx(lobe2, abs=0.5)
 
 
+# Both inverters m = 0.6, t = 0.6, g = 4: linear from 0.45 to 0.75 V, so each lobe holds the
+# square [0, 0.45] x [0.75, 1.2].
 def test_symmetric_pair(tmp_path):
     rc, figs, err = snm(write(tmp_path / "b.txt", V, inv(V), inv(V)))
     assert rc == 0, err
     check(figs, 450, 450, 450)
 
 
+# Half 2 with t = 0.7: lobe 1 runs from (0.08, 0.83) on curve 2 to curve 1's knee (0.45, 1.2),
+# 370 mV, and lobe 2 from (0.73, 0.08) on curve 1 to curve 2's knee (1.2, 0.55), 470 mV.
 def test_lobe1_smaller(tmp_path):
     rc, figs, err = snm(write(tmp_path / "b.txt", V, inv(V), inv(V, t=0.7)))
     assert rc == 0, err
@@ -79,6 +69,9 @@ def test_sweep_downwards_and_plain_names(tmp_path):
     check(figs, 370, 370, 470)
 
 
+# Half 2 with a read-disturbed low rail of 0.4 V, above half 1's threshold: the curves meet only at
+# (1.2, 0). Lobe 1's widest separation is where y = x + 0.3 passes curve 2's knee (0.4, 0.7),
+# -140 mV, and lobe 2 runs from curve 1's knee (0.4, 0) to curve 2 at (0.96, 0.56), 560 mV.
 def test_one_stable_state_prints_negative(tmp_path):
     qa = inv(V, m=0.6, t=0.25)
     qb = inv(V, m=0.8, t=0.6, lo=0.4)

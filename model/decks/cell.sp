@@ -1,8 +1,6 @@
 Altsen model: the bitcell's read current through one group's sensing path
-* Column 0's row 0 holds a 1 and opens with the path in its read state (PCHB high, CLMPB low,
-* column 0 selected, SE and LAT high); its current is read at the column's own VSS source once
-* settled. The other cells of the column hold a checkerboard.
 
+* column 0 on its own VSS source, which carries the open cell's read current
 VSSC0 VSSC0 0 0
 XC0 BL0 BLB0 WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSSC0 column
 .include benches/group.sp

@@ -1,6 +1,5 @@
 Altsen model: control timing into the macro's own loads
-* The whole macro reads word 0 twice; the second read is measured. Times in ns from the CLK pin's
-* 50% crossings (after the bench's sg13g2_buf_8) to each control line's 50% crossing.
+* The second of two reads of word 0 is measured, from the CLK pin after the bench's buffer.
 
 .include spice/array.sp
 .include build/ctrl/altsen_ctrl.sp

@@ -1,6 +1,4 @@
 Altsen model: one mismatch sample of the sensing path's offset
-* The read state of one group with every wordline low, and a DC sweep of a test current sink on
-* BLB0 (positive sinks from BLB0, as a cell reading 1 does). offset.txt holds the current and q.
 
 XC0 BL0 BLB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
 .include benches/group.sp

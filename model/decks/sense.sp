@@ -1,9 +1,4 @@
 Altsen model: the sensing path's response to a read current, and the output stage's delay
-* One group with every wordline low. A test current sink of the cell's read current (i_step, from
-* the cell deck) on BLB0 reads a 1 and on BL0 a 0; it switches on with SE, 0.3 ns after PCHB rises,
-* as a wordline's cell does. Five reads: 1, 0 and 1 with LAT open from the start, then 0 and 1 with
-* LAT opened 2.7 ns later, once the restore has settled. sense.txt holds SO, SOB, the restore's
-* stage-2 output B and Q.
 
 XC0 BL0 BLB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VSS column
 .include benches/group.sp
@@ -27,7 +22,8 @@ XB10 CSB3 PHI VDDL VSS sg13g2_buf_2
 XB11 SE PSE VDDL VSS sg13g2_buf_2
 XB12 LAT PLAT VDDL VSS sg13g2_buf_2
 
-* test current sinks, i_step times the control voltage over vdd
+* test current sinks of the cell's read current (i_step): on BLB0 a 1, on BL0 a 0, switched on with
+* SE as a wordline's cell would be. Reads 1, 0, 1 with LAT open, then 0, 1 with LAT 2.7 ns late.
 VS1 S1 0 PWL(0 0 4.3n 0 4.4n {vdd} 8.2n {vdd} 8.3n 0 20.3n 0 20.4n {vdd} 24.2n {vdd} 24.3n 0 36.3n 0 36.4n {vdd} 40.2n {vdd} 40.3n 0)
 VS0 S0 0 PWL(0 0 12.3n 0 12.4n {vdd} 16.2n {vdd} 16.3n 0 28.3n 0 28.4n {vdd} 32.2n {vdd} 32.3n 0)
 GS1 BLB0 0 S1 0 {i_step / vdd}
@@ -37,7 +33,7 @@ GS0 BL0 0 S0 0 {i_step / vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xg.so) v(xg.sob) v(xg.xr.b) v(q) v(se) v(lat)
-tran 10p 40n
+tran 10p 44n
 wrdata sense.txt v(xg.so) v(xg.sob) v(xg.xr.b) v(q) v(se) v(lat)
 .endc
 .end

@@ -18,6 +18,12 @@ matches no column is looked for as the last dot-separated part of one column, so
   Any wrong bit, or no bit that moved, prints `access_ns = failed` (exit 0). The chain margins are
   taken per CLK cycle, only in cycles where WL rises (for LAT, where LAT rises too); a complete
   cycle in which WL or LAT does not fall, or PCHB does not fall, prints that margin as `failed`.
+  Where the file has CSB or CS columns (all four of a kind), exactly one column must be selected at
+  WL's 50% fall. An unselected column counts as closed from the last time its CSB rose through
+  vdd - 0.3 V (its CS fell through 0.3 V) before that fall, and `csb_before_wl_ns` and
+  `cs_before_wl_ns` are the least time from that closing to WL's rise (`..._before_wd_ns` to the
+  first rise of WD or WDB). `se_rise_ns` is the slowest 10-90% rise of SE and `se_after_wl_ns` the
+  least time from WL's 50% rise to SE's.
 - `meas.offset`: the swept test current at which q crosses vdd/2, by linear interpolation; exactly
   one crossing, or it fails. The cell current is the last row's last column of its file, positive.
 - `meas.snm`: largest squares between the butterfly's curves by the 45-degree rotation (Seevinck,
