@@ -479,15 +479,17 @@ Design failures met, each with its cause and fix:
   instance (xmac.xcore...) while that deck instantiates altsen_core directly, and ngspice refused
   them. Fix: the generator takes the array's parent as an argument.
 
-Standby leakage, attempts (leakage bench at ff_hot, schematic):
+Standby leakage, attempts (leakage bench at ff_hot, `signoff sim`; schematic unless the row says otherwise):
 
 | Attempt | Change | Controller (uA) | Bitcells (uA) | Column circuits (uA) | nA a bit |
 |---|---|---:|---:|---:|---:|
 | 1 | the restore's crowbar removed (first cut) | 1.953 | 0.769 | 3.021 | 22.43 |
 | 2a | controller drivers sized to their loads (96049f9, first-cut restore) | 1.112 | 0.769 | 2.961 | 18.91 |
 | 2b | with the second-cut restore (tail stacked under a minimum-L switch) | 1.113 | 0.769 | 1.288 | 12.38 |
+| 3a | the same design, standby taken after 1 us instead of 60 ns (schematic) | 1.209 | 0.769 | 0.717 | 10.52 |
+| 3b | bitcell pull-up 0.15/0.25 instead of 0.15/0.13 (extracted core) | 1.209 | 0.555 | 0.711 | 9.66 |
 
-The row is still missed after two attempts. Analysis for attempt 3:
+After attempt 2 the row was still missed. The analysis then:
 - Bitcells: 0.769 uA from their own supply, 3.0 nA a cell; with their bitline-side leakage (through
   the precharge, counted under the column circuits) about 3.9 nA a cell, the floor of a minimum-L
   6T on sg13_lv. Together about 1.0 uA of the 2.56 uA allowed.
@@ -498,6 +500,25 @@ The row is still missed after two attempts. Analysis for attempt 3:
 - Controller: 1.11 uA, mostly the 11 latches, the SE buf_16 and the CSB inv_8 drivers.
 - What would close it: locate the 0.5 uA, then trim the controller's latches and drivers to about
   0.6 uA; bitcells 1.0 + columns 0.72 + controller 0.6 = 2.3 uA, 9.1 nA a bit.
+
+Attempt 3 located the missing column current. A hand run of one group in standby at ff_hot (an
+operating point with every cell and latch set, a supply a block) gave 127 nA from the precharge
+(the cells' bitline leakage, the csa enable's 44 nA and the write driver's 15 nA, all fed through
+the open column) and 52 nA from the restore, 179 nA a group. The whole macro, run for 2 us after the
+read (schematic, the leakage deck with its low phase stretched, in a scratch copy), showed the
+column current falling from 1.13 uA at 54-74 ns to 0.755 uA at 200 ns and 0.716 uA at 1 us and
+2 us, while the controller rose from 1.11 to 1.21 uA. The sense path's nodes (SO, SOB, X, T1) are
+left low by the read and recharge by leakage alone, so the bench's old 60 ns window measured that
+recharge and not standby. The leakage bench now takes the mean over the last 20 ns of a 1 us low
+phase (rows 3a and 3b are the 1.00-1.02 us window of the 2 us runs).
+
+With the sense path settled the bitcells are the next share. The kit's lv PMOS leaks 8.1 nA/um at
+minimum length at ff_hot and 1.4 nA/um at 0.25 um (the lv NMOS is the other way round, 3.7 nA/um at
+0.13 um and 25 nA/um at 0.5 um, single-device operating points), so the pull-up went to 0.15/0.25.
+Read SNM, worst corner, fell from 190.15 to 161.79 mV (ff, 1.08 V, 105 C; `signoff sim
+signoff/altsen.toml snm`, every corner, schematic), against the row's 100 mV. A weaker pull-up
+only eases writes.
+
 
 Checked, not a failure:
 - Hold at the pins: the windowed reads' inputs change 0.1 ns after CLK at the macro's pins, the
