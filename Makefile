@@ -8,7 +8,8 @@ PYTHON  ?= python3
 YOSYS   ?= yosys
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch
+.PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch \
+        access-schematic datasheet
 
 # Everything that the benches need, from source.
 all: ctrl decks layout
@@ -81,3 +82,16 @@ layout-png: $(BUILD)/layout/colgroup.gds layout/colgroup_png.py
 
 clean:
 	rm -rf $(BUILD)
+
+# The access bench on the schematic at every corner, for the datasheet's side-by-side figures
+# (about 10 minutes on 5 cores).
+access-schematic: tools all
+	signoff sim signoff/altsen.toml access --schematic -j 5 --out $(BUILD)/signoff/access-schematic
+
+# The datasheet's plots in doc/img, from the whole sign-off run (`make check`) and access-schematic.
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	  echo "make: installing matplotlib with pip"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib; }
+	$(PYTHON) doc/datasheet_plots.py --run $(BUILD)/signoff/altsen \
+	  --schematic $(BUILD)/signoff/access-schematic --out doc/img
