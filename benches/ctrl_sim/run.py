@@ -1,0 +1,353 @@
+"""Altsen controller bench in Icarus"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+DESIGN = "altsen_ctrl"
+COUNTS = ("reads", "writes", "read_failures", "protocol_failures", "failures", "reset_unknowns")
+TIMES = ("clk_to_wl_ns", "clk_to_se_ns", "clk_to_lat_ns", "fall_to_lat_ns", "fall_to_wl_ns",
+         "fall_to_pchb_ns")
+SDF_MESSAGE = re.compile(r"SDF (ERROR|WARNING)")
+GENERATED_NAME = re.compile(r"_\d+_")
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print("ctrl_sim: " + text, flush=True)
+
+
+def kit_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    cells = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    paths = {
+        "lib": cells / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib",
+        "models": cells / "verilog" / "sg13g2_stdcell.v",
+        "udp": cells / "verilog" / "sg13g2_udp.v",
+    }
+    for path in paths.values():
+        if not path.is_file():
+            raise BenchError(f"kit file not found: {path}")
+    return paths
+
+
+# ---------------------------------------------------------------- kit cell models
+
+def used_cells(*texts):
+    """Names of the kit cells that the sources instantiate."""
+    names = set()
+    for text in texts:
+        names.update(re.findall(r"\b(sg13g2_\w+)\s+(?:\\\S+|\w+)\s*\(", text))
+    return names
+
+
+def kit_modules(library, names):
+    """The kit's own text of each named cell model, `celldefine block and all, in library order."""
+    blocks = re.findall(r"`timescale[^\n]*\n`celldefine\n.*?`endcelldefine", library, re.S)
+    found = {}
+    for block in blocks:
+        m = re.search(r"^module\s+(\w+)", block, re.M)
+        if m and m.group(1) in names:
+            found[m.group(1)] = block
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise BenchError("cells not in the kit's Verilog models: " + ", ".join(missing))
+    return "\n\n".join(found.values()) + "\n"
+
+
+# ---------------------------------------------------------------- SDF
+
+def sdf_tokens(text):
+    i, n = 0, len(text)
+    while i < n:
+        ch = text[i]
+        if ch.isspace():
+            i += 1
+        elif ch in "()":
+            yield ch
+            i += 1
+        elif ch == '"':
+            j = text.find('"', i + 1)
+            if j < 0:
+                raise BenchError("SDF: unterminated string")
+            yield text[i:j + 1]
+            i = j + 1
+        else:
+            j = i
+            while j < n and not text[j].isspace() and text[j] not in '()"':
+                j += 2 if text[j] == "\\" else 1
+            yield text[i:min(j, n)]
+            i = j
+
+
+def parse_sdf(text):
+    """The SDF as nested lists, the first item of each list being its keyword."""
+    stack = [[]]
+    for token in sdf_tokens(text):
+        if token == "(":
+            stack.append([])
+        elif token == ")":
+            if len(stack) == 1:
+                raise BenchError("SDF: unbalanced ')'")
+            item = stack.pop()
+            stack[-1].append(item)
+        elif len(stack) == 1:
+            raise BenchError(f"SDF: text outside the parentheses: {token}")
+        else:
+            stack[-1].append(token)
+    if len(stack) != 1:
+        raise BenchError("SDF: unbalanced '('")
+    top = stack[0]
+    if len(top) != 1 or not top[0] or top[0][0] != "DELAYFILE":
+        raise BenchError("SDF: the file is not one DELAYFILE")
+    return top[0]
+
+
+def to_text(item):
+    if isinstance(item, str):
+        return item
+    return "(" + " ".join(to_text(part) for part in item) + ")"
+
+
+def is_zero_delay(value):
+    if isinstance(value, str) or not value:
+        return False
+    parts = [p for p in value[0].split(":") if p != ""] if len(value) == 1 else []
+    try:
+        return bool(parts) and all(float(p) == 0.0 for p in parts)
+    except ValueError:
+        return False
+
+
+def sdf_cells(tree):
+    """(timescale, [(cell type, instance, [DELAY entries])]) of an SDF written for one design.
+
+    Every interconnect delay must be zero, since the flat instance names can't be annotated across
+    the design's own scope. Timing checks are dropped, since Icarus does not run them.
+    """
+    timescale = None
+    cells = []
+    for item in tree[1:]:
+        if isinstance(item, str):
+            raise BenchError(f"SDF: unexpected text {item}")
+        if item and item[0] == "TIMESCALE":
+            timescale = " ".join(item[1:])
+        if not item or item[0] != "CELL":
+            continue
+        entries = {}
+        for entry in item[1:]:
+            if isinstance(entry, str) or not entry:
+                raise BenchError(f"SDF: unexpected text in a cell: {to_text(entry)}")
+            entries.setdefault(entry[0], []).append(entry)
+        unknown = set(entries) - {"CELLTYPE", "INSTANCE", "DELAY", "TIMINGCHECK"}
+        if unknown:
+            raise BenchError("SDF: cell entries not handled: " + ", ".join(sorted(unknown)))
+        if len(entries.get("CELLTYPE", [])) != 1 or len(entries.get("INSTANCE", [])) != 1:
+            raise BenchError(f"SDF: a cell needs one CELLTYPE and one INSTANCE: {to_text(item)}")
+        celltype = entries["CELLTYPE"][0][1].strip('"') if len(entries["CELLTYPE"][0]) == 2 else ""
+        instance = entries["INSTANCE"][0][1:]
+        delays = entries.get("DELAY", [])
+        if celltype == DESIGN and not instance:
+            for delay in delays:
+                for block in delay[1:]:
+                    for path in block[1:]:
+                        if path[0] != "INTERCONNECT" or not all(is_zero_delay(v) for v in path[3:]):
+                            raise BenchError(f"SDF: design-level delay not handled: {to_text(path)}")
+            continue
+        if not celltype.startswith("sg13g2_") or len(instance) != 1:
+            raise BenchError(f"SDF: not a kit cell with one instance name: {to_text(item)}")
+        cells.append((celltype, instance[0].replace("\\", ""), delays))
+    if timescale is None:
+        raise BenchError("SDF: no TIMESCALE")
+    if not cells:
+        raise BenchError("SDF: no cells")
+    return timescale, cells
+
+
+def cell_sdf(celltype, delays, timescale):
+    """One cell's delays, for an annotation whose scope is the cell itself."""
+    lines = ["(DELAYFILE", ' (SDFVERSION "3.0")', f' (DESIGN "{DESIGN}")', " (DIVIDER .)",
+             f" (TIMESCALE {timescale})", " (CELL", f'  (CELLTYPE "{celltype}")', "  (INSTANCE)"]
+    lines += ["  " + to_text(delay) for delay in delays]
+    lines += [" )", ")"]
+    return "\n".join(lines) + "\n"
+
+
+def verilog_path(instance, flat):
+    """The Verilog name of a netlist instance under the testbench's dut.
+
+    The gate netlist is flat, so a name with dots or brackets is one escaped identifier. In the RTL
+    the same name is a path through generate blocks.
+    """
+    if flat and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", instance):
+        return "dut.\\" + instance + " "
+    return "dut." + instance
+
+
+def annotations(cells, timescale, folder, flat):
+    """Write one SDF a cell into folder/sdf and return the $sdf_annotate lines.
+
+    Cells that synthesis made (named _N_ by Yosys) are not in the RTL, whose decoders stay
+    behavioural there.
+    """
+    sdf_folder = folder / "sdf"
+    sdf_folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for number, (celltype, instance, delays) in enumerate(cells):
+        if not flat and GENERATED_NAME.fullmatch(instance):
+            continue
+        path = sdf_folder / f"cell_{number:03d}.sdf"
+        path.write_text(cell_sdf(celltype, delays, timescale))
+        lines.append(f'    $sdf_annotate("{path}", {verilog_path(instance, flat)});')
+    return lines
+
+
+# ---------------------------------------------------------------- results
+
+def read_results(text):
+    """The counts and chain times that the testbench prints at its end."""
+    counts, times = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("count", "time"):
+            continue
+        table, names = (counts, COUNTS) if words[0] == "count" else (times, TIMES)
+        if len(words) != 3 or words[1] not in names:
+            raise BenchError(f"garbled result line: {line!r}")
+        if words[1] in table:
+            raise BenchError(f"{words[1]} printed twice")
+        try:
+            value = int(words[2]) if words[0] == "count" else float(words[2])
+        except ValueError:
+            raise BenchError(f"garbled result line: {line!r}") from None
+        if value < 0 or value != value:
+            raise BenchError(f"negative or undefined result: {line!r}")
+        table[words[1]] = value
+    missing = [n for n in COUNTS if n not in counts] + [n for n in TIMES if n not in times]
+    if missing:
+        raise BenchError("missing from the testbench's output: " + ", ".join(missing))
+    if counts["failures"] != counts["read_failures"] + counts["protocol_failures"]:
+        raise BenchError("failures is not the sum of read and protocol failures")
+    if counts["reads"] == 0 or counts["writes"] == 0:
+        raise BenchError("the testbench read or wrote nothing")
+    return counts, times
+
+
+# ---------------------------------------------------------------- runs
+
+def run_tool(command, log, cwd=None):
+    """Run a tool, echo its output, keep it in log; a non-zero exit stops the bench."""
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        lines = []
+        for line in process.stdout:
+            out.write(line)
+            lines.append(line)
+            if not line.startswith(("count ", "time ")):
+                print("  " + line.rstrip(), flush=True)
+        code = process.wait()
+    if code != 0:
+        raise BenchError(f"{Path(command[0]).name} exited with {code} (log {log})")
+    return "".join(lines)
+
+
+def write_sdf(paths, netlist, work):
+    sdf = work / "ctrl_typ.sdf"
+    env = dict(os.environ, LIB=str(paths["lib"]), NETLIST=str(netlist), SDF=str(sdf))
+    say(f"OpenSTA: delays of {netlist.name} from the typical Liberty")
+    with open(work / "sta.log", "w") as out:
+        code = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sdf.tcl")],
+                              stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+    log = (work / "sta.log").read_text()
+    if code != 0 or re.search(r"^Error", log, re.M) or not sdf.is_file():
+        raise BenchError(f"OpenSTA failed (log {work / 'sta.log'}):\n{log[-2000:]}")
+    return sdf
+
+
+def simulate(name, design_file, flat, cells, timescale, paths, cell_models, params, work):
+    folder = work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = annotations(cells, timescale, folder, flat)
+    (folder / "annotate.vh").write_text("\n".join(lines) + "\n")
+    say(f"{name}: {len(lines)} cells annotated, compiling")
+
+    binary = folder / "ctrl_tb.vvp"
+    sources = [ROOT / "model" / "altsen_params.sv", ROOT / "model" / "altsen_core_model.sv",
+               HERE / "ctrl_tb.sv", design_file, cell_models, paths["udp"]]
+    run_tool(["iverilog", "-g2012", "-gspecify", "-Ttyp", "-I", str(folder), "-o", str(binary)]
+             + [str(s) for s in sources], folder / "compile.log")
+
+    say(f"{name}: running")
+    log = run_tool(["vvp", "-n", str(binary), "-sdf-warn", f"+params={params}"],
+                   folder / "run.log", cwd=folder)
+    bad = [line for line in log.splitlines() if SDF_MESSAGE.search(line)]
+    if bad:
+        raise BenchError(f"{name}: annotation failed: {bad[0]}")
+    counts, times = read_results(log)
+    if times["clk_to_wl_ns"] <= 0.0:
+        raise BenchError(f"{name}: WL rose with CLK, so the delays were not annotated")
+    say(f"{name}: chain from CLK rise (ns): WL {times['clk_to_wl_ns']:.3f}, "
+        f"SE {times['clk_to_se_ns']:.3f}, LAT {times['clk_to_lat_ns']:.3f}; from CLK fall: "
+        f"LAT {times['fall_to_lat_ns']:.3f}, WL {times['fall_to_wl_ns']:.3f}, "
+        f"PCHB {times['fall_to_pchb_ns']:.3f}")
+    say(f"{name}: {counts['reads']} reads, {counts['writes']} writes; failures "
+        f"{counts['failures']} (wrong read bits {counts['read_failures']}, protocol errors "
+        f"{counts['protocol_failures']}); reset unknowns {counts['reset_unknowns']}")
+    return counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", required=True, type=Path)
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "ctrl" / "altsen_ctrl.v")
+    parser.add_argument("--params", type=Path, default=ROOT / "model" / "typical.params")
+    args = parser.parse_args(argv)
+
+    try:
+        paths = kit_paths()
+        rtl = ROOT / "rtl" / "altsen_ctrl.sv"
+        for path in (rtl, args.netlist, args.params):
+            if not path.is_file():
+                raise BenchError(f"not found: {path}")
+        work = args.work.resolve()
+        work.mkdir(parents=True, exist_ok=True)
+
+        # kit cell models, taken whole for the cells in use
+        rtl_text, netlist_text = rtl.read_text(), args.netlist.read_text()
+        names = used_cells(rtl_text, netlist_text)
+        cell_models = work / "kit_cells.v"
+        cell_models.write_text(kit_modules(paths["models"].read_text(), names))
+        say(f"{len(names)} kit cell models from {paths['models'].name}")
+
+        # delays of every cell from the typical Liberty
+        sdf = write_sdf(paths, args.netlist.resolve(), work)
+        timescale, cells = sdf_cells(parse_sdf(sdf.read_text()))
+
+        total = {"failures": 0, "reset_unknowns": 0}
+        for name, design_file, flat in (("rtl", rtl, False), ("gates", args.netlist.resolve(), True)):
+            counts = simulate(name, design_file, flat, cells, timescale, paths, cell_models,
+                              args.params.resolve(), work)
+            for key in total:
+                total[key] += counts[key]
+    except (BenchError, OSError) as error:
+        say(f"error: {error}")
+        return 1
+
+    print(f"failures = {total['failures']}", flush=True)
+    print(f"reset_unknowns = {total['reset_unknowns']}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
