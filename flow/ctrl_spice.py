@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Write a flat Yosys gate netlist (sg13g2_stdcell cells) as one SPICE subcircuit.
-
-Usage: ctrl_spice.py NETLIST.v -o OUT.sp [--cells SG13G2_STDCELL.spice] [--ports "P1 P2 ..."]
-
-Each instance gets the kit's own port order, read from the .subckt lines of the kit's SPICE library
-(the output first, then the inputs, then VDD VSS). The subcircuit's ports are the module's ports with
-bus bits written as NAME<bit> (A[3] -> A3), in the order of --ports, or of PORT_ORDER for a known
-module, or else of the module header with bus bits from the lowest; VDD VSS are appended.
-
-The script reads only the structural Verilog that Yosys writes (write_verilog -noattr -noexpr):
-port and wire declarations, cell instances with named connections, and assigns between nets. It
-stops with a non-zero exit on anything else: a cell that is not in the library, a cell port left
-unconnected or unknown, a constant (the flow maps constants to tie cells), an assign joining two
-ports or carrying a constant, a port or net with nothing on it, or text it can't parse.
-"""
+"""Controller gate netlist as one SPICE subcircuit"""
 
 import argparse
 import os
@@ -259,6 +245,73 @@ def parse_netlist(text):
     return name, header, decls, instances, assigns
 
 
+# ---------------------------------------------------------------- SPEF reader
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+
+
+def spef_name(raw, decls):
+    """A SPEF net name as a netlist bit key (name, index or None)."""
+    bus = re.fullmatch(r"((?:[^\\\[]|\\.)+)\[(\d+)\]", raw)
+    if bus:
+        name = re.sub(r"\\(.)", r"\1", bus.group(1))
+        if name in decls and decls[name]["range"] is not None:
+            return (name, int(bus.group(2)))
+    name = re.sub(r"\\(.)", r"\1", raw)
+    if name in decls and decls[name]["range"] is None:
+        return (name, None)
+    raise NetlistError(f"SPEF net '{raw}' is not a net of the netlist")
+
+
+def read_spef(text):
+    """Return [(net name as written, total capacitance in farads)] from a SPEF file."""
+    names = {}
+    unit = None
+    nets = []
+    in_map = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        key = words[0]
+        if key == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"SPEF line {number}: unknown capacitance unit")
+            unit = float(words[1]) * SPEF_UNITS[words[2].upper()]
+        elif key == "*NAME_MAP":
+            in_map = True
+        elif in_map and re.fullmatch(r"\*\d+", key):
+            if len(words) != 2:
+                raise NetlistError(f"SPEF line {number}: unreadable name map entry")
+            names[key] = words[1]
+        elif key == "*D_NET":
+            in_map = False
+            if len(words) != 3:
+                raise NetlistError(f"SPEF line {number}: unreadable *D_NET line")
+            if unit is None:
+                raise NetlistError(f"SPEF line {number}: *D_NET before *C_UNIT")
+            if words[1] in names:
+                net = names[words[1]]
+            elif words[1].startswith("*"):
+                raise NetlistError(f"SPEF line {number}: {words[1]} is not in the name map")
+            else:
+                net = words[1]
+            try:
+                cap = float(words[2]) * unit
+            except ValueError:
+                raise NetlistError(f"SPEF line {number}: unreadable capacitance '{words[2]}'")
+            if not cap >= 0:
+                raise NetlistError(f"SPEF line {number}: capacitance {words[2]}")
+            nets.append((net, cap))
+        elif key.startswith("*") and not key[1:].isdigit():
+            in_map = False
+    if not nets:
+        raise NetlistError("the SPEF file has no *D_NET")
+    seen = [n for n, _ in nets]
+    if len(set(seen)) != len(seen):
+        raise NetlistError("a net appears twice in the SPEF file")
+    return nets
+
+
 # ---------------------------------------------------------------- netlist to SPICE
 def bits_of(name, rng):
     if rng is None:
@@ -297,7 +350,7 @@ def sanitize(s):
     return re.sub(r"[^A-Za-z0-9_]", "_", s)
 
 
-def convert(text, library, port_order=None):
+def convert(text, library, port_order=None, spef_nets=None):
     """Return (module_name, spice_ports, lines, stats) for a parsed netlist text."""
     name, header, decls, instances, assigns = parse_netlist(text)
 
@@ -369,7 +422,12 @@ def convert(text, library, port_order=None):
     lines, counts, transistors = [], Counter(), 0
     pins_on = Counter()
     inst_names = set()
+    left_out = Counter()
     for cell, inst, conns in instances:
+        # Leave out a physical-only cell (no pin connected) that has no subcircuit
+        if cell not in library and all(e is None for _, e in conns):
+            left_out[cell] += 1
+            continue
         if cell not in library:
             raise NetlistError(f"{inst}: cell '{cell}' is not in the kit's SPICE library")
         ports, ntr = library[cell]
@@ -413,18 +471,39 @@ def convert(text, library, port_order=None):
         if c == 1 and n not in ports_nodes:
             raise NetlistError(f"net {n} has a single connection (floating input or unused output)")
 
-    stats = {"instances": sum(counts.values()), "transistors": transistors, "counts": counts}
+    # Put each net's wire capacitance from the SPEF file on its node, coupling included
+    wire_cap = Counter()
+    if spef_nets is not None:
+        for net, cap in spef_nets:
+            n = node_of(spef_name(net, decls))
+            if n not in pins_on:
+                raise NetlistError(f"SPEF net '{net}' is on no cell pin")
+            wire_cap[n] += cap
+        bare = sorted(n for n in pins_on if n not in wire_cap)
+        if bare:
+            raise NetlistError(f"nets without wire capacitance in the SPEF file: {bare}")
+        for n in sorted(wire_cap, key=str.lower):
+            cname = "XCW_" + n
+            if cname.upper() in inst_names:
+                raise NetlistError(f"capacitor name {cname} is taken by a cell")
+            inst_names.add(cname.upper())
+            lines.append(f"{cname} {n} VSS cparasitic c={wire_cap[n] * 1e15:.4f}f")
+
+    stats = {"instances": sum(counts.values()), "transistors": transistors, "counts": counts,
+             "left_out": left_out, "wire_cap": sum(wire_cap.values()), "wires": len(wire_cap)}
     return name, list(order), lines, stats
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("netlist", help="flat Yosys netlist (write_verilog -noattr -noexpr)")
+    ap.add_argument("netlist", help="flat structural netlist (Yosys or OpenROAD write_verilog)")
     ap.add_argument("-o", "--output", required=True, help="SPICE file to write")
     default_lib = os.path.join(os.environ.get("PDK_ROOT", ""),
                                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     ap.add_argument("--cells", default=default_lib, help="the kit's standard-cell SPICE library")
     ap.add_argument("--ports", help="port order of the subcircuit, space-separated (VDD VSS added)")
+    ap.add_argument("--spef", help="parasitics of the routed netlist: each net's total capacitance "
+                    "becomes one capacitor to VSS")
     args = ap.parse_args(argv)
 
     try:
@@ -435,7 +514,13 @@ def main(argv=None):
             raise NetlistError(f"can't read {args.netlist}: {e}")
         generator = re.search(r"Generated by (Yosys[^*\n]*?)\s*\*/", text)
         order = args.ports.split() if args.ports else None
-        name, ports, lines, stats = convert(text, library, order)
+        spef_nets = None
+        if args.spef:
+            try:
+                spef_nets = read_spef(open(args.spef).read())
+            except OSError as e:
+                raise NetlistError(f"can't read {args.spef}: {e}")
+        name, ports, lines, stats = convert(text, library, order, spef_nets)
     except NetlistError as e:
         print(f"ctrl_spice.py: error: {e}", file=sys.stderr)
         return 1
@@ -454,6 +539,18 @@ def main(argv=None):
         f"* Cell port order from the .subckt lines of {shown(args.cells)} (output first).",
         f"* {stats['instances']} cells, {stats['transistors']} transistors (kit subcircuit bodies): "
         + ", ".join(f"{c} {n}" for c, n in sorted(stats["counts"].items())) + ".",
+    ]
+    if stats["left_out"]:
+        head.append("* Left out, physical-only cells without a subcircuit: "
+                    + ", ".join(f"{c} {n}" for c, n in sorted(stats["left_out"].items())) + ".")
+    if args.spef:
+        head += [
+            f"* Wire capacitance from {shown(args.spef)}: each net's total (to ground and,",
+            "* grounded here, to its neighbours) as one kit cparasitic at the net's node, "
+            f"{stats['wires']} nets,",
+            f"* {stats['wire_cap'] * 1e15:.1f} fF in all. Wire resistance is left out.",
+        ]
+    head += [
         "",
         f".subckt {name} {' '.join(ports)} {' '.join(POWER)}",
     ]
@@ -463,6 +560,11 @@ def main(argv=None):
         os.makedirs(out_dir, exist_ok=True)
     with open(args.output, "w") as f:
         f.write("\n".join(body))
+    left_out = ", ".join(f"{c} {n}" for c, n in sorted(stats["left_out"].items())) or "none"
+    print(f"ctrl_spice.py: physical-only cells left out: {left_out}")
+    if args.spef:
+        print(f"ctrl_spice.py: wire capacitance on {stats['wires']} nets, "
+              f"{stats['wire_cap'] * 1e15:.1f} fF in all")
     print(f"ctrl_spice.py: {args.output}: {stats['instances']} cells, "
           f"{stats['transistors']} transistors")
     return 0

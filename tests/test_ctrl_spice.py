@@ -1,5 +1,6 @@
-"""Short tests of flow/ctrl_spice.py on the hand-written netlist tests/cases/ctrl_tiny.v, against
-the kit's own standard-cell SPICE library (port order output first)."""
+"""Short tests of flow/ctrl_spice.py on the hand-written netlist tests/cases/ctrl_tiny.v and its
+hand-written parasitics tests/cases/ctrl_tiny.spef, against the kit's own standard-cell SPICE
+library (port order output first)."""
 
 import os
 import subprocess
@@ -9,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GEN = ROOT / "flow" / "ctrl_spice.py"
 CASE = ROOT / "tests" / "cases" / "ctrl_tiny.v"
+SPEF = ROOT / "tests" / "cases" / "ctrl_tiny.spef"
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -72,3 +74,64 @@ def test_port_to_port_assign_fails(tmp_path):
     text = CASE.read_text().replace("endmodule", "  assign Y = A;\nendmodule")
     p, _ = run(tmp_path, text)
     assert p.returncode != 0 and "joins ports" in p.stderr
+
+
+def run_spef(tmp_path, spef_text, netlist_text=None):
+    spef = tmp_path / "in.spef"
+    spef.write_text(spef_text)
+    return run(tmp_path, netlist_text or CASE.read_text(), "--spef", str(spef))
+
+
+def test_spef_wire_capacitance(tmp_path):
+    # each net's *D_NET total, coupling included, in pF; the bus bit and escaped name map too
+    p, sp = run_spef(tmp_path, SPEF.read_text())
+    assert p.returncode == 0, p.stderr
+    lines = sp.splitlines()
+    for line in ("XCW_A A VSS cparasitic c=1.0000f", "XCW_B B VSS cparasitic c=1.5000f",
+                 "XCW_Y Y VSS cparasitic c=2.0000f", "XCW_Z0 Z0 VSS cparasitic c=0.5000f",
+                 "XCW_Z1 Z1 VSS cparasitic c=0.7000f", "XCW_n1 n1 VSS cparasitic c=3.0000f",
+                 "XCW_g_0__n2 g_0__n2 VSS cparasitic c=2.7000f"):
+        assert line in lines
+    assert lines.index(".ends tiny") > lines.index("XCW_n1 n1 VSS cparasitic c=3.0000f")
+    assert any("Wire capacitance from" in line for line in lines[:8])
+    assert "wire capacitance on 7 nets, 11.4 fF in all" in p.stdout
+
+
+def test_spef_units(tmp_path):
+    p, sp = run_spef(tmp_path, SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert p.returncode == 0, p.stderr
+    assert "XCW_n1 n1 VSS cparasitic c=0.0030f" in sp.splitlines()
+
+
+def test_spef_unknown_net_fails(tmp_path):
+    text = SPEF.read_text().replace("*7 g\\[0\\]\\.n2", "*7 g\\[0\\]\\.n3")
+    p, _ = run_spef(tmp_path, text)
+    assert p.returncode != 0 and "not a net of the netlist" in p.stderr
+
+
+def test_spef_missing_net_fails(tmp_path):
+    text = SPEF.read_text()
+    start = text.index("*D_NET *6 ")
+    text = text[:start] + text[text.index("*END", start) + 4:]
+    p, _ = run_spef(tmp_path, text)
+    assert p.returncode != 0 and "without wire capacitance" in p.stderr and "n1" in p.stderr
+
+
+def test_spef_garbled_fails(tmp_path):
+    for bad in (SPEF.read_text().replace("*D_NET *6 0.003", "*D_NET *6 0.0o3"),
+                SPEF.read_text().replace("*C_UNIT 1 PF\n", ""),
+                SPEF.read_text().replace("*D_NET *6 0.003", "*D_NET *16 0.003"),
+                ""):
+        p, _ = run_spef(tmp_path, bad)
+        assert p.returncode != 0, bad[:60]
+        assert "error" in p.stderr
+
+
+def test_physical_only_cell_left_out(tmp_path):
+    # a cell with no pin connected and no subcircuit (an IO filler of the kit) is listed, not kept
+    text = CASE.read_text().replace("endmodule", "  sg13g2_Filler200 f1 ();\nendmodule")
+    p, sp = run(tmp_path, text)
+    assert p.returncode == 0, p.stderr
+    assert "left out: sg13g2_Filler200 1" in p.stdout
+    assert "* Left out, physical-only cells without a subcircuit: sg13g2_Filler200 1." in sp
+    assert "Filler200 f1" not in sp.split(".subckt")[1]
