@@ -6,6 +6,7 @@ CELLS_SP = $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BUILD   ?= build
 PYTHON  ?= python3
 YOSYS   ?= yosys
+export FLOW_HOME ?= /opt/orfs/flow
 
 .DELETE_ON_ERROR:
 .PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch
@@ -38,8 +39,9 @@ deps:
 
 # Tools of the machine that the benches need; a missing one stops here.
 tools: pdk_root
-	@for tool in ngspice yosys signoff klayout; do \
+	@for tool in ngspice yosys openroad signoff klayout; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -f $(FLOW_HOME)/Makefile || { echo "make: no OpenROAD flow scripts in $(FLOW_HOME)" >&2; exit 1; }
 
 # Every test: the known-answer tests, then the whole sign-off run (its last line is the verdict).
 test: deps
@@ -53,19 +55,31 @@ check: tools all test rules
 rules: layout
 	$(PYTHON) layout/rules.py $(BUILD)/layout/colgroup.gds --top colgroup
 
-# Controller: Yosys on the typical Liberty, then the gate netlist as one SPICE subcircuit on the
-# kit's transistor-level cells.
+# Controller: the stock OpenROAD flow on the RTL (flow/ctrl_flow.sh, slow and fast corners), then
+# its routed netlist, with each net's wire capacitance, as one SPICE subcircuit on the kit's
+# transistor-level cells. The routed netlist's SDF at both corners is kept beside it.
+CTRL_RUN = $(BUILD)/ctrl/flow/results/ihp-sg13g2/altsen_ctrl/base
+
 ctrl: $(BUILD)/ctrl/altsen_ctrl.sp
 
 pdk_root:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 
+$(BUILD)/ctrl/altsen_ctrl_routed.v: rtl/altsen_ctrl.sv flow/ctrl_flow.sh flow/ctrl_reports.py \
+    $(wildcard flow/orfs/*) | pdk_root
+	flow/ctrl_flow.sh $(BUILD)/ctrl/flow
+	cp $(CTRL_RUN)/6_final.spef $(BUILD)/ctrl/altsen_ctrl.spef
+	cp $(CTRL_RUN)/6_final_slow.sdf $(BUILD)/ctrl/altsen_ctrl_slow.sdf
+	cp $(CTRL_RUN)/6_final_fast.sdf $(BUILD)/ctrl/altsen_ctrl_fast.sdf
+	cp $(CTRL_RUN)/6_final.v $@
+
+$(BUILD)/ctrl/altsen_ctrl.sp: $(BUILD)/ctrl/altsen_ctrl_routed.v flow/ctrl_spice.py | pdk_root
+	$(PYTHON) flow/ctrl_spice.py $< --spef $(BUILD)/ctrl/altsen_ctrl.spef --cells $(CELLS_SP) -o $@
+
+# The Yosys netlist alone, on the typical Liberty (the SPICE benches use the routed one).
 $(BUILD)/ctrl/altsen_ctrl.v: rtl/altsen_ctrl.sv flow/synth.tcl | pdk_root
 	mkdir -p $(@D)
 	TMPDIR=/tmp LIB=$(LIB_TYP) RTL=$< OUT=$@ $(YOSYS) -q -l $(@D)/yosys.log -c flow/synth.tcl
-
-$(BUILD)/ctrl/altsen_ctrl.sp: $(BUILD)/ctrl/altsen_ctrl.v flow/ctrl_spice.py | pdk_root
-	$(PYTHON) flow/ctrl_spice.py $< --cells $(CELLS_SP) -o $@
 
 # The drawn core: one column group from the kit's PCells, and its picture for the docs.
 KLAYOUT_ENV = KLAYOUT_PATH=$(KIT)/libs.tech/klayout
