@@ -1,4 +1,4 @@
-"""Controller bench: its SDF splitting, result reading and the testbench's counts"""
+"""Controller bench: SDF handling, result reading and the testbench's counts"""
 
 import importlib.util
 import os
@@ -66,10 +66,12 @@ def test_results_empty():
 # SDF
 
 def test_sdf_cells_known_answer():
+    print("ctrl_sim: cells of the hand-written SDF")
     timescale, cells = run.sdf_cells(run.parse_sdf(TINY_SDF.read_text()))
     assert timescale == "1ns"
     assert [(t, i) for t, i, _ in cells] == [("sg13g2_dlygate4sd1_1", "u_dA"),
                                              ("sg13g2_dlhq_1", "g_la[0].u_l"),
+                                             ("sg13g2_buf_1", "place9"),
                                              ("sg13g2_inv_1", "_06_")]
     text = run.cell_sdf(cells[1][0], cells[1][2], timescale)
     assert "(INSTANCE)" in text and "TIMINGCHECK" not in text
@@ -77,24 +79,49 @@ def test_sdf_cells_known_answer():
     assert run.parse_sdf(text)[0] == "DELAYFILE"
 
 
-def test_verilog_paths():
-    assert run.verilog_path("g_la[0].u_l", flat=True) == "dut.\\g_la[0].u_l "
-    assert run.verilog_path("g_la[0].u_l", flat=False) == "dut.g_la[0].u_l"
-    assert run.verilog_path("u_dA", flat=True) == "dut.u_dA"
+RTL_CELLS = """  (* keep *) sg13g2_dlygate4sd1_1 u_dA (.A(CLK), .X(dA));
+  for (genvar i = 0; i < 6; i++) begin : g_la
+    (* keep *) sg13g2_dlhq_1 u_l (.D(A[i]), .GATE(lg), .Q(Al[i]));
+  end
+"""
 
 
-def test_annotations_leave_synthesised_cells_out_of_the_rtl(tmp_path):
+def test_annotations_take_only_the_rtl_cells(tmp_path):
+    print("ctrl_sim: RTL annotation leaves the synthesised and inserted cells out")
     timescale, cells = run.sdf_cells(run.parse_sdf(TINY_SDF.read_text()))
-    gates = run.annotations(cells, timescale, tmp_path / "gates", flat=True)
-    rtl = run.annotations(cells, timescale, tmp_path / "rtl", flat=False)
-    assert len(gates) == 3 and len(rtl) == 2
-    assert not any("_06_" in line for line in rtl)
-    assert "dut.\\g_la[0].u_l );" in gates[1]
-    assert len(list((tmp_path / "gates" / "sdf").iterdir())) == 3
+    rtl = run.rtl_instances(RTL_CELLS)
+    assert rtl == {"u_dA": "sg13g2_dlygate4sd1_1", "u_l": "sg13g2_dlhq_1"}
+    lines = run.annotations(cells, timescale, tmp_path, rtl)
+    assert len(lines) == 2 and len(list((tmp_path / "sdf").iterdir())) == 2
+    assert lines[1].endswith(", dut.g_la[0].u_l);")
+    assert not any("place9" in line or "_06_" in line for line in lines)
+    with pytest.raises(run.BenchError):
+        run.annotations(cells, timescale, tmp_path, {"u_dA": "sg13g2_dlygate4sd3_1", "u_l": "sg13g2_dlhq_1"})
+
+
+def test_plain_names():
+    print("ctrl_sim: escaped names of the routed netlist made plain in it and in its SDF")
+    netlist = " wire \\Al[0] ;\n sg13g2_dlhq_1 \\g_la[0].u_l  (.D(A[0]), .GATE(lg), .Q(\\Al[0] ));\n"
+    text, names = run.plain_netlist(netlist)
+    assert names == {"Al[0]": "Al_0_", "g_la[0].u_l": "g_la_0__u_l"}
+    assert "\\" not in text and "sg13g2_dlhq_1 g_la_0__u_l  (" in text and ".Q(Al_0_ )" in text
+    with pytest.raises(run.BenchError):
+        run.plain_netlist(netlist + " wire Al_0_;\n")
+
+    assert run.split_pin("g_la\\[0\\]\\.u_l.D") == ("g_la[0].u_l", "D")
+    assert run.split_pin("A[0]") == ("", "A[0]")
+    sdf = run.plain_sdf(run.parse_sdf(TINY_SDF.read_text()), names)
+    assert "(INTERCONNECT A[0] g_la_0__u_l.D " in sdf and "(INSTANCE g_la_0__u_l)" in sdf
+    assert "(INTERCONNECT g_la_0__u_l.Q place9.A " in sdf
+    assert "TIMINGCHECK" not in sdf and "VOLTAGE" not in sdf and "\\" not in sdf
+    assert run.sdf_cells(run.parse_sdf(sdf))[1][1][1] == "g_la_0__u_l"
+    with pytest.raises(run.BenchError):
+        run.plain_sdf(run.parse_sdf(TINY_SDF.read_text()), {})
 
 
 @pytest.mark.parametrize("edit", [
-    ("(INTERCONNECT CLK u_dA.A (0.0000:0.0000:0.0000))", "(INTERCONNECT CLK u_dA.A (0.0100:0.0100:0.0100))"),
+    ("(INTERCONNECT CLK u_dA.A (0.0000:0.0000:0.0000))", "(INTERCONNECT CLK (0.0000:0.0000:0.0000))"),
+    ("(INTERCONNECT CLK u_dA.A (0.0000:0.0000:0.0000))", "(PORT u_dA.A (0.0000:0.0000:0.0000))"),
     ("(TIMESCALE 1ns)", ""),
     ("(INSTANCE u_dA)", "(INSTANCE)"),
     ("(INSTANCE u_dA)", "(INSTANCE u_dA)\n  (INSTANCE u_dB)"),
@@ -165,6 +192,7 @@ def simulate(binary, *plusargs):
     ("csb_stuck", 4 * 1008, 2016, 0),
 ])
 def test_testbench_counts(stub_bench, slip, read_failures, protocol_failures, reset_unknowns):
+    print(f"ctrl_sim: testbench on the stand-in, slip {slip}")
     p = simulate(stub_bench, f"+params={ROOT / 'model' / 'typical.params'}", f"+slip={slip}")
     assert p.returncode == 0, p.stdout + p.stderr
     counts, _ = run.read_results(p.stdout)
@@ -179,3 +207,24 @@ def test_testbench_without_parameters(stub_bench):
     assert p.returncode != 0
     with pytest.raises(run.BenchError):
         run.read_results(p.stdout)
+
+
+# the bench's own failures
+
+def test_missing_netlist_fails_the_bench(tmp_path, capsys):
+    print("ctrl_sim: bench without a built netlist")
+    code = run.main(["--work", str(tmp_path / "work"), "--build", str(tmp_path / "no_build")])
+    out = capsys.readouterr().out
+    assert code != 0
+    assert "altsen_ctrl_routed.v" in out and "failures =" not in out
+
+
+def test_compile_error_fails_the_bench(tmp_path):
+    print("ctrl_sim: bench on a controller that does not compile")
+    broken = tmp_path / "broken.v"
+    broken.write_text("module altsen_ctrl (input CLK;\nendmodule\n")
+    paths = run.kit_paths()
+    cells = tmp_path / "kit_cells.v"
+    cells.write_text(run.kit_modules(paths["models"].read_text(), {"sg13g2_inv_1"}))
+    with pytest.raises(run.BenchError):
+        run.simulate("broken", broken, [], "typ", paths, cells, ROOT / "model" / "typical.params", tmp_path)

@@ -10,11 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 DESIGN = "altsen_ctrl"
+SDC = ROOT / "flow" / "orfs" / "constraint.sdc"
 COUNTS = ("reads", "writes", "read_failures", "protocol_failures", "failures", "reset_unknowns")
 TIMES = ("clk_to_wl_ns", "clk_to_se_ns", "clk_to_lat_ns", "fall_to_lat_ns", "fall_to_wl_ns",
          "fall_to_pchb_ns")
+CONDITIONS = ("VOLTAGE", "PROCESS", "TEMPERATURE")
 SDF_MESSAGE = re.compile(r"SDF (ERROR|WARNING)")
-GENERATED_NAME = re.compile(r"_\d+_")
+RTL_NAME = re.compile(r"(g_[a-z]+\[[0-9]+\]\.)?u_[A-Za-z0-9_]+")
 
 
 class BenchError(Exception):
@@ -119,22 +121,8 @@ def to_text(item):
     return "(" + " ".join(to_text(part) for part in item) + ")"
 
 
-def is_zero_delay(value):
-    if isinstance(value, str) or not value:
-        return False
-    parts = [p for p in value[0].split(":") if p != ""] if len(value) == 1 else []
-    try:
-        return bool(parts) and all(float(p) == 0.0 for p in parts)
-    except ValueError:
-        return False
-
-
 def sdf_cells(tree):
-    """(timescale, [(cell type, instance, [DELAY entries])]) of an SDF written for one design.
-
-    Every interconnect delay must be zero, since the flat instance names can't be annotated across
-    the design's own scope. Timing checks are dropped, since Icarus does not run them.
-    """
+    """(timescale, [(cell type, instance, [DELAY entries])]) of an SDF written for one design."""
     timescale = None
     cells = []
     for item in tree[1:]:
@@ -161,7 +149,7 @@ def sdf_cells(tree):
             for delay in delays:
                 for block in delay[1:]:
                     for path in block[1:]:
-                        if path[0] != "INTERCONNECT" or not all(is_zero_delay(v) for v in path[3:]):
+                        if isinstance(path, str) or path[0] != "INTERCONNECT" or len(path) < 4:
                             raise BenchError(f"SDF: design-level delay not handled: {to_text(path)}")
             continue
         if not celltype.startswith("sg13g2_") or len(instance) != 1:
@@ -183,33 +171,116 @@ def cell_sdf(celltype, delays, timescale):
     return "\n".join(lines) + "\n"
 
 
-def verilog_path(instance, flat):
-    """The Verilog name of a netlist instance under the testbench's dut.
-
-    The gate netlist is flat, so a name with dots or brackets is one escaped identifier. In the RTL
-    the same name is a path through generate blocks.
-    """
-    if flat and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", instance):
-        return "dut.\\" + instance + " "
-    return "dut." + instance
+def rtl_instances(text):
+    """Kit cell type of each instance name that the RTL gives, inside generate blocks or not."""
+    found = {}
+    for celltype, name in re.findall(r"\b(sg13g2_\w+)\s+(\w+)\s*\(", text):
+        if found.setdefault(name, celltype) != celltype:
+            raise BenchError(f"RTL: instance name {name} is used for two cell types")
+    return found
 
 
-def annotations(cells, timescale, folder, flat):
-    """Write one SDF a cell into folder/sdf and return the $sdf_annotate lines.
+def annotations(cells, timescale, folder, rtl):
+    """Write one SDF a cell of the RTL into folder/sdf and return the $sdf_annotate lines.
 
-    Cells that synthesis made (named _N_ by Yosys) are not in the RTL, whose decoders stay
-    behavioural there.
+    Cells that synthesis or the flow added (Yosys's _N_, the resizer's buffers) are not in the
+    RTL, whose decoders stay behavioural there.
     """
     sdf_folder = folder / "sdf"
     sdf_folder.mkdir(parents=True, exist_ok=True)
     lines = []
     for number, (celltype, instance, delays) in enumerate(cells):
-        if not flat and GENERATED_NAME.fullmatch(instance):
+        if not RTL_NAME.fullmatch(instance):
             continue
+        own = rtl.get(instance.rsplit(".", 1)[-1])
+        if own != celltype:
+            raise BenchError(f"{instance} is {celltype} in the netlist and {own} in the RTL")
         path = sdf_folder / f"cell_{number:03d}.sdf"
         path.write_text(cell_sdf(celltype, delays, timescale))
-        lines.append(f'    $sdf_annotate("{path}", {verilog_path(instance, flat)});')
+        lines.append(f'    $sdf_annotate("{path}", dut.{instance});')
     return lines
+
+
+# ---------------------------------------------------------------- flat names for the gate run
+
+def plain_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def plain_netlist(text):
+    """The netlist with every escaped identifier made plain, and the names so changed.
+
+    Icarus reads an SDF instance such as g_wl\\[8\\]\\.u_d as a path through a scope g_wl[8],
+    which the flat netlist lacks, so both the netlist and its SDF get the plain names.
+    """
+    escaped = set(re.findall(r"\\(\S+)\s", text))
+    taken = set(re.findall(r"\b[A-Za-z_][A-Za-z0-9_$]*\b", re.sub(r"\\\S+\s", " ", text)))
+    names = {}
+    for name in sorted(escaped):
+        plain = plain_name(name)
+        if plain in taken:
+            raise BenchError(f"netlist: plain name {plain} of \\{name} is taken")
+        taken.add(plain)
+        names[name] = plain
+    return re.sub(r"\\(\S+)(\s)", lambda m: names[m.group(1)] + m.group(2), text), names
+
+
+def split_pin(port):
+    """(instance, pin) of an SDF port path; the instance is empty for a port of the design."""
+    parts = re.split(r"(?<!\\)\.", port)
+    if len(parts) == 1:
+        return "", port
+    return ".".join(parts[:-1]).replace("\\", ""), parts[-1]
+
+
+def plain_sdf(tree, names):
+    """The whole SDF with the netlist's plain names and without timing checks, as text.
+
+    Timing checks are dropped because Icarus does not run them and warns about each one. The
+    operating conditions go too, since OpenSTA leaves their typical value empty and Icarus takes
+    that for a missing delay.
+    """
+    def rename(instance):
+        instance = instance.replace("\\", "")
+        if instance in names:
+            return names[instance]
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", instance):
+            raise BenchError(f"SDF: instance {instance} is not in the netlist")
+        return instance
+
+    def port(text):
+        instance, pin = split_pin(text)
+        return f"{rename(instance)}.{pin}" if instance else pin
+
+    out = [tree[0]]
+    for item in tree[1:]:
+        if isinstance(item, str) or item[0] in CONDITIONS:
+            continue
+        if item[0] != "CELL":
+            out.append(item)
+            continue
+        cell = []
+        for entry in item:
+            if isinstance(entry, str):
+                cell.append(entry)
+            elif entry[0] == "TIMINGCHECK":
+                continue
+            elif entry[0] == "INSTANCE":
+                cell.append(["INSTANCE"] + [rename(name) for name in entry[1:]])
+            elif entry[0] == "DELAY":
+                delay = [entry[0]]
+                for block in entry[1:]:
+                    paths = [block[0]]
+                    for path in block[1:]:
+                        if path[0] == "INTERCONNECT":
+                            path = [path[0], port(path[1]), port(path[2])] + path[3:]
+                        paths.append(path)
+                    delay.append(paths)
+                cell.append(delay)
+            else:
+                cell.append(entry)
+        out.append(cell)
+    return to_text(out) + "\n"
 
 
 # ---------------------------------------------------------------- results
@@ -262,31 +333,36 @@ def run_tool(command, log, cwd=None):
     return "".join(lines)
 
 
-def write_sdf(paths, netlist, work):
+def write_sdf(paths, netlist, spef, work):
     sdf = work / "ctrl_typ.sdf"
-    env = dict(os.environ, LIB=str(paths["lib"]), NETLIST=str(netlist), SDF=str(sdf))
-    say(f"OpenSTA: delays of {netlist.name} from the typical Liberty")
+    env = dict(os.environ, LIB=str(paths["lib"]), NETLIST=str(netlist), SPEF=str(spef), SDC=str(SDC),
+               SDF=str(sdf))
+    say(f"OpenSTA: delays of {netlist.name} with {spef.name} and the flow's constraints on the "
+        "typical Liberty")
     with open(work / "sta.log", "w") as out:
         code = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sdf.tcl")],
                               stdout=out, stderr=subprocess.STDOUT, env=env).returncode
     log = (work / "sta.log").read_text()
-    if code != 0 or re.search(r"^Error", log, re.M) or not sdf.is_file():
+    if code != 0 or re.search(r"^(Error|Warning)", log, re.M) or not sdf.is_file():
         raise BenchError(f"OpenSTA failed (log {work / 'sta.log'}):\n{log[-2000:]}")
     return sdf
 
 
-def simulate(name, design_file, flat, cells, timescale, paths, cell_models, params, work):
+def simulate(name, design_file, annotate, delays, paths, cell_models, params, work):
+    """Compile and run one testbench, return its counts.
+
+    annotate holds the testbench's $sdf_annotate lines, delays the SDF triple that Icarus takes.
+    """
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    lines = annotations(cells, timescale, folder, flat)
-    (folder / "annotate.vh").write_text("\n".join(lines) + "\n")
-    say(f"{name}: {len(lines)} cells annotated, compiling")
+    (folder / "annotate.vh").write_text("\n".join(annotate) + "\n")
+    say(f"{name}: compiling with the {delays} delays")
 
     binary = folder / "ctrl_tb.vvp"
     sources = [ROOT / "model" / "altsen_params.sv", ROOT / "model" / "altsen_core_model.sv",
                HERE / "ctrl_tb.sv", design_file, cell_models, paths["udp"]]
-    run_tool(["iverilog", "-g2012", "-gspecify", "-Ttyp", "-I", str(folder), "-o", str(binary)]
-             + [str(s) for s in sources], folder / "compile.log")
+    run_tool(["iverilog", "-g2012", "-gspecify", "-ginterconnect", f"-T{delays}", "-I", str(folder),
+              "-o", str(binary)] + [str(s) for s in sources], folder / "compile.log")
 
     say(f"{name}: running")
     log = run_tool(["vvp", "-n", str(binary), "-sdf-warn", f"+params={params}"],
@@ -310,33 +386,57 @@ def simulate(name, design_file, flat, cells, timescale, paths, cell_models, para
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", required=True, type=Path)
-    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "ctrl" / "altsen_ctrl.v")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "ctrl")
     parser.add_argument("--params", type=Path, default=ROOT / "model" / "typical.params")
     args = parser.parse_args(argv)
 
     try:
         paths = kit_paths()
         rtl = ROOT / "rtl" / "altsen_ctrl.sv"
-        for path in (rtl, args.netlist, args.params):
+        build = args.build.resolve()
+        netlist = build / "altsen_ctrl_routed.v"
+        spef = build / "altsen_ctrl.spef"
+        flow_sdf = {corner: build / f"altsen_ctrl_{corner}.sdf" for corner in ("slow", "fast")}
+        for path in (rtl, netlist, spef, *flow_sdf.values(), args.params):
             if not path.is_file():
-                raise BenchError(f"not found: {path}")
+                raise BenchError(f"not found: {path} (make ctrl builds the netlist and its SDF)")
         work = args.work.resolve()
         work.mkdir(parents=True, exist_ok=True)
 
-        # kit cell models, taken whole for the cells in use
-        rtl_text, netlist_text = rtl.read_text(), args.netlist.read_text()
+        # take the kit cell models whole for the cells in use
+        rtl_text, netlist_text = rtl.read_text(), netlist.read_text()
         names = used_cells(rtl_text, netlist_text)
         cell_models = work / "kit_cells.v"
         cell_models.write_text(kit_modules(paths["models"].read_text(), names))
         say(f"{len(names)} kit cell models from {paths['models'].name}")
 
-        # delays of every cell from the typical Liberty
-        sdf = write_sdf(paths, args.netlist.resolve(), work)
-        timescale, cells = sdf_cells(parse_sdf(sdf.read_text()))
+        # make the routed netlist's names plain
+        plain_text, plain_names = plain_netlist(netlist_text)
+        plain = work / "altsen_ctrl_plain.v"
+        plain.write_text(plain_text)
+        say(f"{netlist.name}: {len(plain_names)} escaped names made plain")
+
+        # time the routed netlist and its wires on the typical Liberty
+        typical = write_sdf(paths, netlist, spef, work)
+        typical_tree = parse_sdf(typical.read_text())
+        timescale, cells = sdf_cells(typical_tree)
+
+        # RTL with the cell delays of its own kit cells
+        rtl_lines = annotations(cells, timescale, work / "rtl", rtl_instances(rtl_text))
+        runs = [("rtl", rtl, rtl_lines, "typ")]
+
+        # routed netlist, typical and at the flow's two corners
+        for corner, sdf in (("typical", typical), *flow_sdf.items()):
+            tree = parse_sdf(sdf.read_text())
+            sdf_cells(tree)
+            whole = work / f"gates_{corner}.sdf"
+            whole.write_text(plain_sdf(tree, plain_names))
+            delays = "typ" if corner == "typical" else "max"
+            runs.append((f"gates_{corner}", plain, [f'    $sdf_annotate("{whole}", dut);'], delays))
 
         total = {"failures": 0, "reset_unknowns": 0}
-        for name, design_file, flat in (("rtl", rtl, False), ("gates", args.netlist.resolve(), True)):
-            counts = simulate(name, design_file, flat, cells, timescale, paths, cell_models,
+        for name, design_file, lines, delays in runs:
+            counts = simulate(name, design_file, lines, delays, paths, cell_models,
                               args.params.resolve(), work)
             for key in total:
                 total[key] += counts[key]
