@@ -39,7 +39,7 @@ deps:
 
 # Tools of the machine that the benches need; a missing one stops here.
 tools: pdk_root
-	@for tool in ngspice yosys openroad signoff klayout; do \
+	@for tool in ngspice yosys openroad sta iverilog vvp signoff klayout; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -f $(FLOW_HOME)/Makefile || { echo "make: no OpenROAD flow scripts in $(FLOW_HOME)" >&2; exit 1; }
 

@@ -425,13 +425,13 @@ def main(argv=None):
         rtl_lines = annotations(cells, timescale, work / "rtl", rtl_instances(rtl_text))
         runs = [("rtl", rtl, rtl_lines, "typ")]
 
-        # routed netlist, typical and at the flow's two corners
-        for corner, sdf in (("typical", typical), *flow_sdf.items()):
+        # routed netlist, typical and at the flow's two corners, whose SDF has no typical value
+        for corner, sdf, delays in (("typical", typical, "typ"), ("slow", flow_sdf["slow"], "max"),
+                                    ("fast", flow_sdf["fast"], "min")):
             tree = parse_sdf(sdf.read_text())
             sdf_cells(tree)
             whole = work / f"gates_{corner}.sdf"
             whole.write_text(plain_sdf(tree, plain_names))
-            delays = "typ" if corner == "typical" else "max"
             runs.append((f"gates_{corner}", plain, [f'    $sdf_annotate("{whole}", dut);'], delays))
 
         total = {"failures": 0, "reset_unknowns": 0}

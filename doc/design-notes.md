@@ -249,6 +249,116 @@ Estimated wire loads of the top level (no layout yet), each with its basis:
  WL: the wire along the row is in the array level; the driver's side adds nothing here.
 ```
 
+## Controller bench
+
+The controller's logic is simulated in Icarus by the command bench ctrl_sim
+(`benches/ctrl_sim/run.py`). Its testbench, `benches/ctrl_sim/ctrl_tb.sv`, clocks the controller
+at 8 ns into the core model `model/altsen_core_model.sv`, and every kit cell runs on the kit's own
+Verilog model. The core model takes `model/typical.params`, which holds the model bench's tt figures
+on the extracted core, typed in by hand. Build the controller first, then run the bench:
+
+    make ctrl
+    signoff sim signoff/altsen.toml ctrl_sim --out RUN_FOLDER
+
+### Runs
+
+The bench makes four runs, and each row figure is the sum over them.
+
+| Run | Design | Delays |
+|---|---|---|
+| rtl | `rtl/altsen_ctrl.sv`, decoders behavioural | typical SDF of the cells that the RTL names |
+| gates_typical | routed netlist `build/ctrl/altsen_ctrl_routed.v` | OpenSTA on the typical Liberty with the flow's SPEF and constraints |
+| gates_slow | routed netlist | the flow's slow SDF, maximum delays |
+| gates_fast | routed netlist | the flow's fast SDF, minimum delays |
+
+The core model keeps its typical parameters in every run, so the slow and fast runs check the
+controller's order and protocol at those corners but say nothing about read access there.
+
+Each run writes and reads the checkerboard with the inputs changed at the falling edge, then the
+inverse checkerboard, then the walking-address words, then March C-. In the inverse checkerboard
+and March C- the inputs are valid only from 0.5 ns before the rising edge to 0.1 ns after it, and
+are then replaced by their complements. Reads and writes follow each other back to back, 1344 of
+each a run.
+
+### Checks
+
+| Check | Counts as |
+|---|---|
+| Q, taken 0.01 ns before the next rising edge, differs from the word last written | wrong read bit |
+| A WL high while PCHB is low | protocol error |
+| Two wordlines high | protocol error |
+| SE high during a write | protocol error |
+| LAT high while a WL falls | protocol error |
+| WD or WDB high during a read | protocol error |
+| CS and CSB of a column not complementary when a WL rises | protocol error |
+| An output that goes X or Z after the first CLK-low phase | protocol error |
+
+ctrl_sim.failures is the wrong read bits plus the protocol errors. For ctrl_sim.reset_unknowns,
+every latch starts at X (Icarus starts the kit's latch primitives unknown), CLK is held low for
+the first half period, and the output bits (36 of them) that are still X or Z 0.01 ns before the
+first rising edge are counted. Both rows allow none.
+
+The bench exits non-zero and prints no figure when the netlist, its SPEF or SDF is missing, when
+OpenSTA reports an error or a warning, when Icarus fails to compile, when an annotation gives any
+SDF error or warning, when a result line is missing or garbled, or when WL rises with CLK (the
+delays were not applied).
+
+Icarus reads an SDF instance such as `g_wl\[8\]\.u_d` as a path through a scope `g_wl[8]`, which
+the flat netlist lacks. The bench therefore writes the netlist and its SDF with plain names
+(`g_wl_8__u_d`) and annotates the whole file, interconnect delays included (`-ginterconnect`). The
+timing checks and operating conditions are dropped from it, because Icarus warns about every timing
+check and takes OpenSTA's empty typical voltage for a missing delay. The flow's SDF holds only
+minimum and maximum values (up to 17 ps apart at slow), so the slow run takes the maximum and the
+fast run the minimum. In the RTL run each
+cell that the RTL names gets its own SDF at its generate-block path, and the cells that synthesis
+or the resizer added are absent.
+
+### Hold of the inputs
+
+The kit's `sg13g2_dlhq_1` model gives its hold as a `$setuphold` with delayed signals, which
+Icarus does not run. In Icarus the latch therefore follows D until GATE falls at its own pin, with
+no hold of its own, and an input that changes 0.1 ns after CLK races the latch gate lg. The worst
+latch of each run, from the SDF of the run below:
+
+| Delays | lg falls at the latch (ns after CLK) | Input reaches D (ns) | Margin (ns) |
+|---|---|---|---|
+| typical | 0.076 | 0.111 | 0.035 |
+| slow | 0.111 | 0.118 | 0.007 |
+| fast | 0.046 | 0.107 | 0.061 |
+
+Note that the slow margin is only 7 ps. The Liberty gives the latch a negative hold at every corner
+(-0.042 ns for a falling D at slow), so the transistor circuit should have more margin than this.
+The access bench is the place to measure it.
+
+### Results
+
+The run of `signoff sim signoff/altsen.toml ctrl_sim` in `/tmp/h-ctrlsim/sim`, with the routed
+netlist that `make ctrl` built from the RTL as merged from the flow branch. The delays come from the
+routed controller's layout (SPEF and SDF), and the core is the model at its typical parameters.
+
+| Run | CLK rise to WL, SE, LAT (ns) | CLK fall to LAT, WL, PCHB (ns) | Wrong bits | Protocol errors | Reset unknowns |
+|---|---|---|---|---|---|
+| rtl | 0.410, 0.490, 0.980 | 0.090, 0.360, 0.840 | 0 | 0 | 0 |
+| gates_typical | 0.444, 0.505, 0.990 | 0.097, 0.394, 0.852 | 0 | 0 | 0 |
+| gates_slow | 0.686, 0.799, 1.554 | 0.171, 0.626, 1.374 | 0 | 0 | 0 |
+| gates_fast | 0.289, 0.321, 0.657 | 0.065, 0.259, 0.568 | 0 | 0 | 0 |
+
+It printed failures = 0 and reset_unknowns = 0, and both controller_bench and controller_reset were
+met. The planted fault `tests/faults/ctrl_lat_without_clk.patch` (pin A of u_latn on dB in place of
+CLK) was caught by `signoff run signoff/altsen.toml --only faults` (logs in `/tmp/h-ctrlsim/faults`)
+with failures = 5376, which is 1344 protocol errors (LAT high while a WL falls) in each run.
+
+### Failure met
+
+The first gate run at tt failed with 3352 failures, and the RTL run with 2482 (run folder
+`/tmp/h-ctrlsim/try3`). In the windowed passes SE rose during writes and CS and CSB were not
+complementary when a WL rose. The bench's own SDF script had given every input, CLK included, a
+0.1 ns edge and its own load estimates, so lg fell 0.113 ns after CLK and the input latches took
+the change at 0.1 ns. The typical SDF is now written with the flow's own constraints
+(`flow/orfs/constraint.sdc`, CLK from a `buf_8` and the inputs from a `buf_1`) and the flow's SPEF,
+as the flow's slow and fast SDF are, and lg falls 0.076 ns after CLK. The margin depends on the CLK
+edge, so a slower CLK driver than the flow's can make this bench fail again.
+
 ## Bitcell
 
 `spice/bitcell.sp` is two equal halves, an inverter with its access device each, so that the
