@@ -53,19 +53,30 @@ module altsen_core_model (
     return (count == 1) ? column : -2;
   endfunction
 
-  // Time from the start of sensing until SO - SOB reaches what the restore needs:
-  //   v(t) = r_t * (i_cell - i_offset) * (1 - exp(-t / tau)),  v(t_sense) = v_need.
-  // The offset is applied against the signal. A signal that the offset reverses resolves the
-  // wrong way; one that never reaches v_need leaves the restore undecided (a negative return).
+  // Time from the start of sensing until the restore decides. Its first stage has no
+  // regeneration, so B moves at a rate set by SO - SOB and the restore decides once the integral
+  //   w(t) = v_s * (t - tau * (1 - exp(-t / tau))),  v_s = r_t * (i_cell - i_offset),
+  // reaches w_need (on transistors the time to decide moved 12% at ss_cold for a 22% smaller
+  // signal, while SO - SOB at that time moved with it). The offset is applied against the
+  // signal, and a signal that the offset reverses resolves the wrong way.
   function automatic real signal_current();
     return i_cell * (1.0 - n_sigma * offset_sigma);
   endfunction
 
   function automatic real sense_time();
-    real v_settled;
+    real v_settled, low, high, middle;
     v_settled = r_t * (signal_current() < 0.0 ? -signal_current() : signal_current());
-    if (v_settled <= v_need) return -1.0;
-    return -tau * $ln(1.0 - v_need / v_settled);
+    if (v_settled <= 0.0) return -1.0;
+
+    // bisect w(t) = w_need, which rises with t and lies below w_need / v_settled + tau
+    low = 0.0;
+    high = w_need / v_settled + tau;
+    repeat (60) begin
+      middle = (low + high) / 2.0;
+      if (v_settled * (middle - tau * (1.0 - $exp(-middle / tau))) < w_need) low = middle;
+      else high = middle;
+    end
+    return (low + high) / 2.0;
   endfunction
 
   function automatic real latch_delay(logic value, real since_decision);

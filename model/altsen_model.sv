@@ -34,7 +34,7 @@ module altsen_model (
   end
 
   // Read access is the sum of these terms (sense_time in the core):
-  //   the later of CLK to WL and CLK to SE  +  sensing until SO - SOB reaches v_need  +  t_out,
+  //   the later of CLK to WL and CLK to SE  +  sensing until the restore has w_need  +  t_out,
   // or, when the restore decides before LAT opens, CLK to LAT  +  t_lat_q.
   always @(posedge CLK) begin
     open_latches <= 0;

@@ -15,7 +15,7 @@ package altsen_params;
   real r_t;             // sensing path transresistance, SO - SOB over the input current
   real tau;             // sensing path time constant
   real offset_sigma;    // input-referred offset sigma over the cell current
-  real v_need;          // SO - SOB at which the restore's B crosses mid-supply
+  real w_need;          // SO - SOB integrated from SE until the restore's B crosses mid-supply
   real t_out_rise;      // restore decision to Q, Q rising
   real t_out_fall;      // the same, Q falling
   real t_lat_q_rise;    // LAT rise to Q, restore decided, Q rising
@@ -36,7 +36,7 @@ package altsen_params;
     else if (name == "r_t") begin r_t = value; return 7; end
     else if (name == "tau") begin tau = value; return 8; end
     else if (name == "offset_sigma") begin offset_sigma = value; return 9; end
-    else if (name == "v_need") begin v_need = value; return 10; end
+    else if (name == "w_need") begin w_need = value; return 10; end
     else if (name == "t_out_rise") begin t_out_rise = value; return 11; end
     else if (name == "t_out_fall") begin t_out_fall = value; return 12; end
     else if (name == "t_lat_q_rise") begin t_lat_q_rise = value; return 13; end
@@ -87,7 +87,7 @@ package altsen_params;
       if (!seen[i]) $fatal(1, "altsen_params: %s lacks parameter %0d of %0d", path, i + 1, COUNT);
     if (t_clk_wl <= 0 || t_clk_se <= 0 || t_clk_lat <= 0 || t_clk_lat_fall <= 0 || t_clk_wl_fall <= 0
         || t_clk_pchb_fall <= 0 || i_cell <= 0 || r_t <= 0 || tau <= 0 || offset_sigma < 0
-        || v_need <= 0 || t_out_rise <= 0 || t_out_fall <= 0 || t_lat_q_rise <= 0 || t_lat_q_fall <= 0
+        || w_need <= 0 || t_out_rise <= 0 || t_out_fall <= 0 || t_lat_q_rise <= 0 || t_lat_q_fall <= 0
         || n_sigma < 0)
       $fatal(1, "altsen_params: %s holds a time, current or voltage that is not positive", path);
   endfunction

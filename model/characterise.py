@@ -24,7 +24,7 @@ OFFSET_SAMPLES = 40
 PATTERN_SIGMAS = 3.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 PARAMETERS = ["t_clk_wl", "t_clk_se", "t_clk_lat", "t_clk_lat_fall", "t_clk_wl_fall", "t_clk_pchb_fall",
-              "i_cell", "r_t", "tau", "offset_sigma", "v_need", "t_out_rise", "t_out_fall",
+              "i_cell", "r_t", "tau", "offset_sigma", "w_need", "t_out_rise", "t_out_fall",
               "t_lat_q_rise", "t_lat_q_fall", "n_sigma"]
 # inner nets of the restore: the schematic's hierarchical name, the extraction's flat one
 INNER_NETS = {"xg.xr.b": "xg.xr_b"}
@@ -89,7 +89,7 @@ class Runner:
         init = ["set num_threads=1"] + [f"osdi '{kit / name}'" for name in OSDI]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    def run(self, deck, name, params=None, header=None):
+    def run(self, deck, name, params=None, header=None, initial=()):
         body = expand(deck, self.provided)
         if self.extracted:
             for schematic_name, flat_name in INNER_NETS.items():
@@ -97,6 +97,7 @@ class Runner:
         params = params or {}
         lines = [body[0], header or self.header, f".include {self.netlist}", f".include {self.stdcells}"]
         lines += [f".param {key}={value:.6g}" for key, value in params.items()]
+        lines += list(initial)
         lines += body[1:]
         run_deck = self.folder / f"{name}.sp"
         run_deck.write_text("\n".join(lines) + "\n")
@@ -126,15 +127,52 @@ def printed(log, name, source):
     return value
 
 
+def checkerboard():
+    """.ic lines that start the macro's 256 cells in a checkerboard.
+
+    With the cells left to the operating point, some start metastable and resolve during the
+    first CLK-low phase, and at ss_cold that stopped the chain deck (timestep too small)."""
+    lines = []
+    for row in range(16):
+        for col in range(16):
+            one = (row + col) % 2
+            cell = f"xmac.xcore.xarr.xc{col}.x{row}"
+            lines.append(f".ic v({cell}.q)={'{vdd}' if one else '0'} v({cell}.qb)={'0' if one else '{vdd}'}")
+    return lines
+
+
+def need_integral(t, difference, start, decision):
+    """SO - SOB from its level at start, integrated until the decision, in V ns."""
+    inside = (t > start) & (t < decision)
+    times = np.concatenate([[start], t[inside], [decision]])
+    levels = np.abs(np.interp(times, t, difference) - value_at(t, difference, start))
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(times))) * 1e9
+
+
+def sense_time(p, signal):
+    """Time from SE until the restore has w_need, by bisection as in the model."""
+    v_settled = p["r_t"] * abs(signal)
+    low, high = 0.0, p["w_need"] / v_settled + p["tau"]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if v_settled * (middle - p["tau"] * (1 - math.exp(-middle / p["tau"]))) < p["w_need"]:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 # ---------------------------------------------------------------- block figures
 def sense_figures(path, vdd, i_step):
     """Transresistance, time constant, the restore's need and the output delays from the sense
     deck's five reads (0: 1 to set Q; 1: 0 and 2: 1 with LAT open; 3: 0 and 4: 1 with LAT late).
 
     B, the restore's stage-2 output, is held low before each read, which is already the answer
-    for a 1. A read of 0 must lift it: the restore has decided when B crosses mid-supply, and
-    SO - SOB then is what it needs. A read of 1 leaves B low, so Q rising waits only for the
-    latch, and t_out_rise is the latch's own delay."""
+    for a 1. Only a read of 0 must lift it, so r_t, tau and w_need come from read 1 alone: the
+    restore has decided when B crosses mid-supply, and SO - SOB integrated until then is what it
+    needs. The two reads' swings differ by the path's systematic offset (32.7 and 24.3 mV at
+    ss_cold). A read of 1 leaves B low, so Q rising waits only for the latch, and t_out_rise is
+    the latch's own delay."""
     table = read(path, min_rows=100)
     t = table.data[:, 0]
     so, sob, q, se, lat = (table.col(n) for n in ("so", "sob", "q", "se", "lat"))
@@ -154,21 +192,18 @@ def sense_figures(path, vdd, i_step):
                             f"{after * 1e9:.2f} ns, not 1")
         return edges[0]
 
-    # step response of reads 1 and 2
-    settled, tau = [], []
-    for k in (1, 2):
-        t0 = se_rise[k]
-        start = value_at(t, difference, t0)
-        end = value_at(t, difference, t0 + 3.8e-9)
-        swing = abs(end - start)
-        if swing < 1e-3:
-            raise MeasError(f"{path}: SO - SOB moved {swing * 1e3:.2f} mV in the read at {t0 * 1e9:.2f} ns")
-        settled.append(swing)
-        window = (t >= t0) & (t <= t0 + 3.8e-9)
-        hits, _ = crossings(t[window], difference[window], start + 0.632 * (end - start))
-        if len(hits) == 0:
-            raise MeasError(f"{path}: SO - SOB never reaches 63% in the read at {t0 * 1e9:.2f} ns")
-        tau.append(hits[0] - t0)
+    # step response of the read of 0
+    t0 = se_rise[1]
+    start = value_at(t, difference, t0)
+    end = value_at(t, difference, t0 + 3.8e-9)
+    swing = abs(end - start)
+    if swing < 1e-3:
+        raise MeasError(f"{path}: SO - SOB moved {swing * 1e3:.2f} mV in the read at {t0 * 1e9:.2f} ns")
+    window = (t >= t0) & (t <= t0 + 3.8e-9)
+    hits, _ = crossings(t[window], difference[window], start + 0.632 * (end - start))
+    if len(hits) == 0:
+        raise MeasError(f"{path}: SO - SOB never reaches 63% in the read at {t0 * 1e9:.2f} ns")
+    tau = hits[0] - t0
 
     # the restore's decision in the read of 0, and B staying low in the read of 1
     t0 = se_rise[1]
@@ -180,9 +215,9 @@ def sense_figures(path, vdd, i_step):
     one_edge(q, se_rise[2], "rise", "Q")
 
     figures = {
-        "r_t": float(np.mean(settled)) / i_step,
-        "tau": float(np.mean(tau)) * 1e9,
-        "v_need": abs(value_at(t, difference, t_b) - value_at(t, difference, t0)),
+        "r_t": swing / i_step,
+        "tau": tau * 1e9,
+        "w_need": need_integral(t, difference, t0, t_b),
         "t_out_fall": (t_q_fall - t_b) * 1e9,
         "t_lat_q_fall": (one_edge(q, lat_rise[3], "fall", "Q") - lat_rise[3]) * 1e9,
         "t_lat_q_rise": (one_edge(q, lat_rise[4], "rise", "Q") - lat_rise[4]) * 1e9,
@@ -234,9 +269,9 @@ def run_model(folder, params, run):
 def equation_access(p):
     """Read access by the model's equation, the worse of Q rising and falling."""
     signal = p["i_cell"] * (1 - p["n_sigma"] * p["offset_sigma"])
-    if signal <= 0 or p["r_t"] * signal <= p["v_need"]:
+    if signal <= 0:
         return math.inf
-    sense = -p["tau"] * math.log(1 - p["v_need"] / (p["r_t"] * signal))
+    sense = sense_time(p, signal)
     decision = max(p["t_clk_wl"], p["t_clk_se"]) + sense
     return max(max(decision + p[f"t_out_{d}"], p["t_clk_lat"] + p[f"t_lat_q_{d}"]) for d in ("rise", "fall"))
 
@@ -263,7 +298,7 @@ def main(argv=None):
     say(f"corner {corner}, {vdd} V: block benches, then the model")
 
     figures = {}
-    log = runner.run("model/decks/chain.sp", "chain")
+    log = runner.run("model/decks/chain.sp", "chain", initial=checkerboard())
     for name in PARAMETERS[:6]:
         figures[name] = printed(log, name, "chain")
 

@@ -36,21 +36,21 @@ def folder(tmp_path_factory):
 def test_known_access_is_the_hand_equation(folder):
     print("model: access with round parameters against the equation worked by hand")
     log = characterise.run_model(folder, CASES / "model_known.params", "access")
-    # read of 0: SE at 0.5 ns, sensing 0.5 ln(1 / (1 - 0.02 / (2000 * 20 uA))) = 0.5 ln 2,
-    # then B to Q 0.7 ns; LAT at 1.0 ns plus 0.35 ns is sooner
-    by_hand = 0.5 + 0.5 * math.log(2) + 0.7
+    # read of 0: SE at 0.5 ns, then 1.0 ns of sensing, because 40 mV * (1.0 - 0.5 (1 - e^-2)) ns
+    # is w_need; then B to Q 0.7 ns; LAT at 1.0 ns plus 0.35 ns is sooner
+    by_hand = 0.5 + 1.0 + 0.7
     assert characterise.printed(log, "access_ns", "test") == pytest.approx(by_hand, abs=2e-3)
     assert characterise.printed(log, "read_errors", "test") == 0
-    assert characterise.equation_access(read_params("model_known.params")) == pytest.approx(by_hand, abs=1e-9)
+    assert characterise.equation_access(read_params("model_known.params")) == pytest.approx(by_hand, abs=1e-6)
 
 
 def test_access_picks_the_worse_direction_in_both_orders():
     params = read_params("model_known.params")
-    sense = 0.5 * math.log(2)
+    sense = 1.0
     slow_fall = dict(params, t_out_fall=0.9, t_out_rise=0.4)
     slow_rise = dict(params, t_out_fall=0.4, t_out_rise=0.9)
-    assert characterise.equation_access(slow_fall) == pytest.approx(0.5 + sense + 0.9)
-    assert characterise.equation_access(slow_rise) == pytest.approx(0.5 + sense + 0.9)
+    assert characterise.equation_access(slow_fall) == pytest.approx(0.5 + sense + 0.9, abs=1e-6)
+    assert characterise.equation_access(slow_rise) == pytest.approx(0.5 + sense + 0.9, abs=1e-6)
 
 
 def test_known_patterns_read_back(folder):
@@ -129,8 +129,8 @@ def test_sense_figures_known(tmp_path):
     figures = characterise.sense_figures(path, 1.2, 50e-6)
     assert figures["r_t"] == pytest.approx(500.0, rel=0.01)
     assert figures["tau"] == pytest.approx(0.5, abs=0.02)
-    expected_need = 500 * 50e-6 * (1 - math.exp(-1.1 / 0.5))
-    assert figures["v_need"] == pytest.approx(expected_need, rel=0.02)
+    expected_need = 500 * 50e-6 * (1.1 - 0.5 * (1 - math.exp(-1.1 / 0.5)))
+    assert figures["w_need"] == pytest.approx(expected_need, rel=0.02)
     assert figures["t_out_fall"] == pytest.approx(0.8, abs=0.02)
     assert figures["t_lat_q_rise"] == pytest.approx(0.55, abs=0.02)
     assert figures["t_lat_q_fall"] == pytest.approx(0.45, abs=0.02)
