@@ -145,6 +145,28 @@ def timing_plot(run, out):
     save(figure, out / "timing.png")
 
 
+def output_hold(run):
+    """{corner: earliest 50% change of any Q after a CLK rising edge, ns} from the access bench."""
+    earliest = {}
+    for corner in CORNERS:
+        table = read(bench_folder(run, "access", corner) / "access.txt", min_rows=100)
+        t = table.data[:, 0]
+        vdd = float(table.col("clk").max())
+        edges, _ = crossings(t, table.col("clk"), vdd / 2, "rise")
+        first = []
+        for edge in edges:
+            for bit in range(4):
+                moves, _ = crossings(t, table.col(f"q{bit}"), vdd / 2)
+                moves = moves[(moves > edge) & (moves < edge + 8 * NS)]
+                if len(moves):
+                    first.append(moves[0] - edge)
+        if not first:
+            raise MeasError(f"access at {corner}: no Q moved after any CLK edge")
+        earliest[corner] = min(first) / NS
+        say(f"earliest Q change after CLK at {corner}: {earliest[corner]:.3f} ns")
+    return earliest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/altsen", help="folder of a whole signoff run")
@@ -162,6 +184,7 @@ def main(argv=None):
     ratios = offset_plot(args.run, out)
     step_plot(args.run, out)
     timing_plot(args.run, out)
+    output_hold(args.run)
     say(f"done: {len(ratios)} offset seeds")
     return 0
 

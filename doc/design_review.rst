@@ -148,7 +148,7 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - A decoder that also selects w^2, w^8, w^16 or w^32 passes every transistor bench.
      - high
      - A walking-address tail in the checkerboard (words 0, 1, 2, 4, 8, 16, 32).
-     - Checkerboard at every corner; ``tests/test_replay.py`` replays the stimulus against a
+     - Checkerboard at every corner; ``tests/test_checkerboard_replay.py`` replays the stimulus against a
        behavioural memory with each fault planted.
      - Closed: the replay catches every planted fault.
    * - F5

@@ -365,6 +365,62 @@ the change at 0.1 ns. The typical SDF is now written with the flow's own constra
 as the flow's slow and fast SDF are, and lg falls 0.076 ns after CLK. The margin depends on the CLK
 edge, so a slower CLK driver than the flow's can make this bench fail again.
 
+## Model
+
+`model/altsen_model.sv` is a real-number model of the macro in SystemVerilog: the controller's
+edges as delays from CLK (`model/altsen_model.sv`), the array and the sensing path
+(`model/altsen_core_model.sv`), and its 16 parameters in `model/altsen_params.sv`, read from a file
+at run time. A read starts when the later of WL and SE rises on a precharged, clamped column. The
+sensing path settles as SO - SOB = v_s (1 - exp(-t / tau)) with v_s = r_t i_cell (1 - n_sigma
+offset_sigma), the offset taken against the signal. The restore's first stage does not regenerate,
+so its output B moves at a rate set by SO - SOB, and the restore decides when the integral
+v_s (t - tau (1 - exp(-t / tau))) reaches w_need. Q follows the decision by t_out (rising or
+falling), or LAT's rise by t_lat_q, whichever is later. Read access is therefore
+
+    max(t_clk_wl, t_clk_se) + t_sense + t_out,   or   t_clk_lat + t_lat_q when that is later.
+
+A reversed signal (offset over the cell current) reads the wrong value, and a decision after LAT
+has closed leaves Q unknown, so the model can fail.
+
+The command bench `model` (`model/characterise.py`) takes every parameter from block decks in
+`model/decks/`, simulated on the sign-off netlist of the corner (the drawn core's extraction):
+
+| Parameter | Deck | Taken as |
+|---|---|---|
+| t_clk_wl, t_clk_se, t_clk_lat, t_clk_lat_fall, t_clk_wl_fall, t_clk_pchb_fall | chain.sp, the whole macro | CLK pin 50% to each control line's 50% crossing, second of two reads |
+| i_cell | cell.sp, one group | the open cell's current at its column's own VSS source |
+| r_t, tau | sense.sp, one group with a test current of i_cell | settled SO - SOB over i_cell, and its 63% time, in the read of 0 |
+| w_need, t_out_fall | sense.sp | SO - SOB integrated from SE until B crosses mid-supply, then B to Q |
+| t_lat_q_rise, t_lat_q_fall | sense.sp, LAT opened 2.7 ns late | LAT to Q |
+| offset_sigma | offset.sp, 40 fixed seeds | sigma of the test current at which Q switches, over i_cell |
+
+It writes two parameter files, runs the access testbench with n_sigma = 0 and the inverse
+checkerboard and March C- over all 64 words with n_sigma = 3, and prints pattern_errors. At tt it
+also runs the whole-macro access deck once on transistors and prints access_error_pct. The
+parameters never come from that run. Short tests (`tests/test_model.py`) check the access of round
+parameters against the equation worked by hand, errors from an offset over the signal and from a
+decision after LAT, a missing or garbled parameter file, and the sense figures of synthetic
+waveforms.
+
+Design failures met, each with its cause and fix:
+- The sense deck ended at 40 ns, 0.9 ns after its last LAT edge, and at ss_cold Q had not yet
+  risen (the bench stopped with an error). The deck now runs to 44 ns.
+- With v_need, a fixed SO - SOB at which the restore decides, and r_t and tau averaged over a read
+  of 0 and a read of 1, the model read 1536 wrong bits at ss_cold and at sf_hot with a 3-sigma
+  offset. Transistors disagreed: the sense deck at ss_cold with its test current cut to 0.778 of
+  i_cell (a 3-sigma offset there) decided 1.642 ns after SE against 1.464 ns at full current, with
+  SO - SOB at 18.1 mV against v_need = 21.3 mV. At sf_hot, with 0.58 of i_cell, it decided after
+  1.287 ns against 1.069 ns with 12.7 mV. The restore integrates its input, so the decision now
+  uses w_need, and the reads' swings differ by the path's systematic offset (32.7 and 24.3 mV at
+  ss_cold), so r_t and tau come from the read of 0, the only read that must move B. The model then
+  gives 1.55 ns (ss_cold) and 1.38 ns (sf_hot) for those two cut reads (hand runs in
+  `/tmp/me/s3` and `/tmp/me/s3h`, with the corners' netlists of the model bench).
+- With the cells left to the operating point, the chain deck stopped at ss_cold (timestep too small
+  at 3.6 ns) once the bitcell's pull-up became 0.15/0.25. The bench now starts the cells in a
+  checkerboard.
+- At ff_hot one offset sample did not switch within the sweep of +-20 uA. The sweep is now +-60 uA
+  in 0.25 uA steps.
+
 ## Bitcell
 
 `spice/bitcell.sp` is two equal halves, an inverter with its access device each, so that the
