@@ -63,15 +63,17 @@ curves gave the same lobes as meas.snm to 0.01 mV.
 
 ## Controller
 
-`rtl/altsen_ctrl.sv`, built by `make ctrl`: `flow/synth.tcl` (Yosys, read_slang; the kit cells that
-the RTL instantiates by name are read from the typical Liberty as blackboxes and kept; abc maps
-only the decoders; hilomap for constants) writes `build/ctrl/altsen_ctrl.v`, and
-`flow/ctrl_spice.py` writes it as `.subckt altsen_ctrl` in `build/ctrl/altsen_ctrl.sp`, each
-instance in the port order of the kit's own `.subckt` line. As built from the current RTL: 92
-cells, 540 transistors (the generator's count over the kit's subcircuit bodies). The generator
-stops with a non-zero exit on a cell not in the kit, a cell port unconnected or unknown, a constant
-on a pin, an assign joining two ports, a port or net with nothing on it (or a net with one pin), or
-text it can't parse; `tests/test_ctrl_spice.py` runs it on `tests/cases/ctrl_tiny.v`.
+The controller is `rtl/altsen_ctrl.sv`, and the benches run its routed netlist from the stock flow
+(Controller flow, below). `make build/ctrl/altsen_ctrl.v` builds the Yosys netlist alone with
+`flow/synth.tcl` (Yosys, read_slang; the kit cells that the RTL instantiates by name are read from
+the typical Liberty as blackboxes and kept; abc maps only the decoders; hilomap for constants).
+`flow/ctrl_spice.py` writes a gate netlist as `.subckt altsen_ctrl`, each instance in the port order
+of the kit's own `.subckt` line, and `make ctrl` gives it the routed netlist to write
+`build/ctrl/altsen_ctrl.sp`. The Yosys netlist of the current RTL has 92 cells, 540 transistors (the
+generator's count over the kit's subcircuit bodies). The generator stops with a non-zero exit on a
+cell not in the kit, a cell port unconnected or unknown, a constant on a pin, an assign joining two
+ports, a port or net with nothing on it (or a net with one pin), or text it can't parse;
+`tests/test_ctrl_spice.py` runs it on `tests/cases/ctrl_tiny.v`.
 
 The chain is built from named kit cells with keep. dA is CLK through `sg13g2_dlygate4sd1_1`, dC is
 dA through `dlygate4sd3_1` and dB is dC through `dlygate4sd2_1`, so dA < dC < dB at every corner.
@@ -248,6 +250,153 @@ Estimated wire loads of the top level (no layout yet), each with its basis:
  WD/WDB: from the controller's edge to the group's write driver, about 30 um: 6 fF each;
  WL: the wire along the row is in the array level; the driver's side adds nothing here.
 ```
+
+## Controller flow
+
+`make ctrl` takes `rtl/altsen_ctrl.sv` through the stock OpenROAD flow in `$FLOW_HOME` with
+`flow/ctrl_flow.sh build/ctrl/flow`. The script runs the stages synth, floorplan, place, cts, route
+and finish on one thread each with the design configuration in `flow/orfs/`, and prints each stage
+with its time, the flow's own time for every step, the physical-only cells and the figures that
+`flow/ctrl_reports.py` reads from the final reports. The routed netlist, its SPEF and the SDF at the
+slow and fast corners are then copied to `build/ctrl/`, and `flow/ctrl_spice.py` writes the routed
+netlist as `build/ctrl/altsen_ctrl.sp`, with each net's total wire capacitance from the SPEF as one
+capacitor to VSS. Wire resistance is left out. Every whole-macro deck includes this file, so the
+benches now run the routed controller. The Yosys netlist alone is still made by
+`make build/ctrl/altsen_ctrl.v`.
+
+The command bench `ctrl_flow` runs the same script in its own folder. You run it with
+`signoff sim signoff/altsen.toml ctrl_flow --out DIR`. It prints the figures of the rows
+controller_routed, controller_setup and controller_hold:
+
+| Figure | Meaning |
+|---|---|
+| violations | Detailed-route DRC violations after the last iteration plus nets with antenna violations |
+| setup_slack_ns | Worst setup slack over the slow and fast corners |
+| hold_slack_ns | Worst hold slack over the slow and fast corners |
+
+For a latch whose data borrows time, the figure is the borrow left (maximum less actual borrow)
+rather than the zero slack that OpenSTA prints. The script exits non-zero when a stage fails, when a
+report is missing, or when one of the four timing sections (slow and fast, setup and hold) is
+missing or can't be parsed. `tests/test_ctrl_reports.py` checks the reader on trimmed reports, and
+`tests/test_ctrl_flow.py` runs the script on a stand-in flow (`tests/cases/ctrl_flow_stub`) with a
+failing stage and with a missing report.
+
+### Settings
+
+The settings in `flow/orfs/config.mk` that differ from the stock flow:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty | The stock flow repairs one corner only. |
+| SYNTH_HDL_FRONTEND | slang | The RTL is SystemVerilog. |
+| CORE_UTILIZATION | 30 | At 50 the core is 47.5 um wide, and the platform's power grid stops with PDN-0185 because its TopMetal1 straps need more width. |
+| PLACE_DENSITY | 0.60 | A denser placement shortened wlenb but moved CS closer to WL (see below). |
+| PRE_FLOORPLAN_TCL | `keep.tcl` | The chain and the output drivers, every cell that the RTL names except the input latches, are marked do not touch with every net on their pins. The resizer stops with RSZ-3006 if it may buffer a net into such a cell, so their input nets are kept too. |
+| PRE_CTS_TCL | `no_tree.tcl` | CTS skips CLK and no clock tree is built. CLK feeds the chain directly, and the chain's gates already drive the latches and outputs at the sizes that the transistor benches were run with. |
+| DONT_BUFFER_PORTS | 1 | Every input goes to one latch and every output comes from a kept driver, so port buffers would only add delay. |
+| HOLD_SLACK_MARGIN | 0.05 ns | Hold is repaired a little past zero. |
+| MAKE_TRACKS | 0.48 um by 0.42 um on Metal1 to Metal5 | The platform's tracks miss the cells' grid. |
+| FASTROUTE_TCL | layer adjustment 0.3 on the signal layers | With the tracks above, the sign-off tool's notes on this kit give a third of the routing time. |
+| FILL_CELLS | `sg13g2_fill_1`, `sg13g2_fill_2` | No decap cells, which break routing rules beside some cells. |
+| POST_FINAL_REPORT_TCL | `corners.tcl` | Writes the per-corner report that the bench reads, the SDF at both corners and the list of physical-only cells. |
+
+Because no tree is built, the kit notes on the clock tree (CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE and
+the port budgets that follow a tree) do not apply. CTS logs CTS-0042 (root net CLK skipped) and
+finds no clock net.
+
+`flow/orfs/constraint.sdc` gives CLK an 8 ns period from a `buf_8` and treats it as propagated, so
+the kept chain's delays count from the first step. Inputs come from a `buf_1` and change at the
+falling edge, up to 3.5 ns after it. Every output carries its load from the array (20 fF on WL,
+300 fF on CSB, 130 fF on SE) and must settle within 4.0 ns of CLK. Data checks require each
+unselected column to close before a wordline or write-data line opens, and each decoded input to
+settle before the chain opens its gate. Every check captured by CLK is made single-cycle, since
+OpenSTA would otherwise time it one cycle late. The derate is 0.95 early and 1.05 late at both
+corners. Note that OpenRCX extracts one RC corner, which both Liberty corners share.
+
+### Results
+
+Run on commit 15017c1 (the flow files of fb8e360) with `rm -rf build; make all`, which took
+81 s, and again by `signoff sim signoff/altsen.toml ctrl_flow --out /tmp/h-flow/flow`. Both runs
+gave the same layout (equal hashes of every odb from 1_synth on) and the same figures. Timing is
+the flow's STA on its own extraction of the routed layout.
+
+| Figure | Slow | Fast |
+|---|---:|---:|
+| Worst setup slack (ns) | 0.0631 | 0.3304 |
+| Worst setup endpoint | `g_wl[11].u_d` (row decode before wlenb) | `g_wl[11].u_d` |
+| Worst hold slack (ns) | 2.8878 | 3.5376 |
+| Worst hold endpoint | latch `g_la[3].u_l` | latch `g_la[3].u_l` |
+
+Routing has 0 DRC violations, 0 antenna nets and 0 antenna pins, so violations = 0 and all three
+rows are met.
+
+| Stage | `make all` (s) | `signoff sim` (s) |
+|---|---:|---:|
+| synth | 6 | 4 |
+| floorplan | 9 | 7 |
+| place | 12 | 8 |
+| cts | 8 | 6 |
+| route | 27 | 18 |
+| finish | 14 | 12 |
+| whole flow | 76 | 55 |
+
+The routed controller contains 101 cells and 576 transistors, against 92 and 540 from Yosys. All
+50 kept cells are as drawn in the RTL. The flow added 9 buffers on the latched row address
+Al[5:2] (5 in timing-driven placement, 4 by repair_timing after global routing) and mapped and sized
+the decoders afresh. The core is 61 um square (3716 um2) in a 97.2 um die, 33% filled with 1228 um2
+of cells, and the nets carry 300.4 fF of wire, the most on wlenb (26.8 fF) and the latch gate lg
+(13.8 fF). The fill is 668 `sg13g2_fill_2` and 35 `sg13g2_fill_1`.
+
+### Whole macro with the routed controller
+
+`signoff sim signoff/altsen.toml access --corner C --out /tmp/h-flow/access_C`, extracted core, on
+commit 15017c1. The Yosys column is the CI run of d2990ec with the Yosys netlist and the extracted
+core.
+
+| Corner | Access, routed (ns) | Access, Yosys (ns) | Change (ps) | Read errors, routed | CLK to WL, routed (ns) |
+|---|---:|---:|---:|---:|---:|
+| tt | 2.148 | 2.119 | +29 | 0 | 0.384 |
+| ss_cold | 3.693 | 3.638 | +55 | 0 | 0.617 |
+| ff_hot | 1.616 | 1.597 | +19 | 0 | 0.273 |
+| sf_hot | **3.006** | 2.969 | +37 | 0 | 0.465 |
+| fs_cold | 2.673 | 2.633 | +40 | 0 | 0.502 |
+
+Every read was right at every corner. The routed controller moves sf_hot over the 3.0 ns limit by
+6 ps, beside the ss_cold miss that was already open. The same bench with the Yosys netlist in a
+copy of the tree (`/tmp/h-flow/yosys_access_sf_hot`, extracted core) gave 2.9685 ns, as in CI, with
+CLK to WL at 0.4288 ns. The routed netlist's 36 ps of extra CLK to WL thus accounts for the whole
+change, and most of it is the wire on wlenb, the `inv_8` that gates all 16 wordlines. At sf_hot the
+unselected columns still close before WL, by 0.365 ns on CSB and 0.318 ns on CS (0.365 and
+0.336 ns with the Yosys netlist).
+
+Standby leakage at ff_hot (`signoff sim signoff/altsen.toml leakage --corner ff_hot --out
+/tmp/h-flow/leak`, extracted core):
+
+| Part | Routed (uA) | Yosys, CI run of d2990ec (uA) |
+|---|---:|---:|
+| Controller | 1.276 | 1.113 |
+| Bitcells | 0.769 | 0.769 |
+| Column circuits | 1.400 | 1.400 |
+| leak_na_per_bit | 13.46 | 12.82 |
+
+The 9 added buffers and the flow's larger decoder gates add 0.163 uA to the controller, so the
+standby_leakage row misses by more than before.
+
+### Failures met
+
+- Read access at sf_hot is 3.006 ns against 3.0 with the routed controller. Cause: extracted wire,
+  mostly 26.8 fF on wlenb, delays CLK to WL by 36 ps. One attempt: PLACE_DENSITY 0.85
+  (`/tmp/h-flow/dense`) cut wlenb to 18.3 fF, kept 0 violations and raised the setup slack to
+  0.0847 ns, but access at sf_hot was still 3.0008 ns and the column margins before WL shrank
+  (CS 0.298 ns against 0.318 ns, CSB 0.350 ns against 0.365 ns,
+  `/tmp/h-flow/dense_access_sf_hot`), so it was not kept. A stronger wlenb driver, or a floorplan
+  that places wlenb among the wordline gates, would be the next step, and both change the
+  controller itself.
+- CORE_UTILIZATION 50 stopped in the floorplan with PDN-0185, since the core was too narrow for the
+  platform's TopMetal1 straps. Fix: 30 is kept.
+- After global routing repair_timing reported a setup slack of -0.017 ns at `g_wl[7].u_d` that it
+  could not repair (RSZ-0062). On the extracted SPEF of the routed layout the final STA gives
+  +0.0631 ns, which the bench judges. The two differ by 80 ps, so the margin is thin.
 
 ## Bitcell
 
