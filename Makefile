@@ -9,7 +9,8 @@ YOSYS   ?= yosys
 export FLOW_HOME ?= /opt/orfs/flow
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch
+.PHONY: all ctrl decks layout layout-png rules typical test check clean pdk_root deps tools access-mismatch \
+        access-schematic datasheet
 
 # Everything that the benches need, from source.
 all: ctrl decks layout
@@ -39,7 +40,7 @@ deps:
 
 # Tools of the machine that the benches need; a missing one stops here.
 tools: pdk_root
-	@for tool in ngspice yosys openroad signoff klayout; do \
+	@for tool in ngspice yosys openroad sta iverilog vvp signoff klayout; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -f $(FLOW_HOME)/Makefile || { echo "make: no OpenROAD flow scripts in $(FLOW_HOME)" >&2; exit 1; }
 
@@ -95,3 +96,16 @@ layout-png: $(BUILD)/layout/colgroup.gds layout/colgroup_png.py
 
 clean:
 	rm -rf $(BUILD)
+
+# The access bench on the schematic at every corner, for the datasheet's side-by-side figures
+# (about 10 minutes on 5 cores).
+access-schematic: tools all
+	signoff sim signoff/altsen.toml access --schematic -j 5 --out $(BUILD)/signoff/access-schematic
+
+# The datasheet's plots in doc/img, from the whole sign-off run (`make check`) and access-schematic.
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	  echo "make: installing matplotlib with pip"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib; }
+	$(PYTHON) doc/datasheet_plots.py --run $(BUILD)/signoff/altsen \
+	  --schematic $(BUILD)/signoff/access-schematic --out doc/img

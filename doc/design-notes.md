@@ -18,6 +18,12 @@ matches no column is looked for as the last dot-separated part of one column, so
   Any wrong bit, or no bit that moved, prints `access_ns = failed` (exit 0). The chain margins are
   taken per CLK cycle, only in cycles where WL rises (for LAT, where LAT rises too); a complete
   cycle in which WL or LAT does not fall, or PCHB does not fall, prints that margin as `failed`.
+  Where the file has CSB or CS columns (all four of a kind), exactly one column must be selected at
+  WL's 50% fall. An unselected column counts as closed from the last time its CSB rose through
+  vdd - 0.3 V (its CS fell through 0.3 V) before that fall, and `csb_before_wl_ns` and
+  `cs_before_wl_ns` are the least time from that closing to WL's rise (`..._before_wd_ns` to the
+  first rise of WD or WDB). `se_rise_ns` is the slowest 10-90% rise of SE and `se_after_wl_ns` the
+  least time from WL's 50% rise to SE's.
 - `meas.offset`: the swept test current at which q crosses vdd/2, by linear interpolation; exactly
   one crossing, or it fails. The cell current is the last row's last column of its file, positive.
 - `meas.snm`: largest squares between the butterfly's curves by the 45-degree rotation (Seevinck,
@@ -398,6 +404,116 @@ standby_leakage row misses by more than before.
   could not repair (RSZ-0062). On the extracted SPEF of the routed layout the final STA gives
   +0.0631 ns, which the bench judges. The two differ by 80 ps, so the margin is thin.
 
+## Controller bench
+
+The controller's logic is simulated in Icarus by the command bench ctrl_sim
+(`benches/ctrl_sim/run.py`). Its testbench, `benches/ctrl_sim/ctrl_tb.sv`, clocks the controller
+at 8 ns into the core model `model/altsen_core_model.sv`, and every kit cell runs on the kit's own
+Verilog model. The core model takes `model/typical.params`, which holds the model bench's tt figures
+on the extracted core, typed in by hand. Build the controller first, then run the bench:
+
+    make ctrl
+    signoff sim signoff/altsen.toml ctrl_sim --out RUN_FOLDER
+
+### Runs
+
+The bench makes four runs, and each row figure is the sum over them.
+
+| Run | Design | Delays |
+|---|---|---|
+| rtl | `rtl/altsen_ctrl.sv`, decoders behavioural | typical SDF of the cells that the RTL names |
+| gates_typical | routed netlist `build/ctrl/altsen_ctrl_routed.v` | OpenSTA on the typical Liberty with the flow's SPEF and constraints |
+| gates_slow | routed netlist | the flow's slow SDF, maximum delays |
+| gates_fast | routed netlist | the flow's fast SDF, minimum delays |
+
+The core model keeps its typical parameters in every run, so the slow and fast runs check the
+controller's order and protocol at those corners but say nothing about read access there.
+
+Each run writes and reads the checkerboard with the inputs changed at the falling edge, then the
+inverse checkerboard, then the walking-address words, then March C-. In the inverse checkerboard
+and March C- the inputs are valid only from 0.5 ns before the rising edge to 0.1 ns after it, and
+are then replaced by their complements. Reads and writes follow each other back to back, 1344 of
+each a run.
+
+### Checks
+
+| Check | Counts as |
+|---|---|
+| Q, taken 0.01 ns before the next rising edge, differs from the word last written | wrong read bit |
+| A WL high while PCHB is low | protocol error |
+| Two wordlines high | protocol error |
+| SE high during a write | protocol error |
+| LAT high while a WL falls | protocol error |
+| WD or WDB high during a read | protocol error |
+| CS and CSB of a column not complementary when a WL rises | protocol error |
+| An output that goes X or Z after the first CLK-low phase | protocol error |
+
+ctrl_sim.failures is the wrong read bits plus the protocol errors. For ctrl_sim.reset_unknowns,
+every latch starts at X (Icarus starts the kit's latch primitives unknown), CLK is held low for
+the first half period, and the output bits (36 of them) that are still X or Z 0.01 ns before the
+first rising edge are counted. Both rows allow none.
+
+The bench exits non-zero and prints no figure when the netlist, its SPEF or SDF is missing, when
+OpenSTA reports an error or a warning, when Icarus fails to compile, when an annotation gives any
+SDF error or warning, when a result line is missing or garbled, or when WL rises with CLK (the
+delays were not applied).
+
+Icarus reads an SDF instance such as `g_wl\[8\]\.u_d` as a path through a scope `g_wl[8]`, which
+the flat netlist lacks. The bench therefore writes the netlist and its SDF with plain names
+(`g_wl_8__u_d`) and annotates the whole file, interconnect delays included (`-ginterconnect`). The
+timing checks and operating conditions are dropped from it, because Icarus warns about every timing
+check and takes OpenSTA's empty typical voltage for a missing delay. The flow's SDF holds only
+minimum and maximum values (up to 17 ps apart at slow), so the slow run takes the maximum and the
+fast run the minimum. In the RTL run each
+cell that the RTL names gets its own SDF at its generate-block path, and the cells that synthesis
+or the resizer added are absent.
+
+### Hold of the inputs
+
+The kit's `sg13g2_dlhq_1` model gives its hold as a `$setuphold` with delayed signals, which
+Icarus does not run. In Icarus the latch therefore follows D until GATE falls at its own pin, with
+no hold of its own, and an input that changes 0.1 ns after CLK races the latch gate lg. The worst
+latch of each run, from the SDF of the run below:
+
+| Delays | lg falls at the latch (ns after CLK) | Input reaches D (ns) | Margin (ns) |
+|---|---|---|---|
+| typical | 0.076 | 0.111 | 0.035 |
+| slow | 0.111 | 0.118 | 0.007 |
+| fast | 0.046 | 0.107 | 0.061 |
+
+Note that the slow margin is only 7 ps. The Liberty gives the latch a negative hold at every corner
+(-0.042 ns for a falling D at slow), so the transistor circuit should have more margin than this.
+The access bench is the place to measure it.
+
+### Results
+
+The run of `signoff sim signoff/altsen.toml ctrl_sim` in `/tmp/h-ctrlsim/sim`, with the routed
+netlist that `make ctrl` built from the RTL as merged from the flow branch. The delays come from the
+routed controller's layout (SPEF and SDF), and the core is the model at its typical parameters.
+
+| Run | CLK rise to WL, SE, LAT (ns) | CLK fall to LAT, WL, PCHB (ns) | Wrong bits | Protocol errors | Reset unknowns |
+|---|---|---|---|---|---|
+| rtl | 0.410, 0.490, 0.980 | 0.090, 0.360, 0.840 | 0 | 0 | 0 |
+| gates_typical | 0.444, 0.505, 0.990 | 0.097, 0.394, 0.852 | 0 | 0 | 0 |
+| gates_slow | 0.686, 0.799, 1.554 | 0.171, 0.626, 1.374 | 0 | 0 | 0 |
+| gates_fast | 0.289, 0.321, 0.657 | 0.065, 0.259, 0.568 | 0 | 0 | 0 |
+
+It printed failures = 0 and reset_unknowns = 0, and both controller_bench and controller_reset were
+met. The planted fault `tests/faults/ctrl_lat_without_clk.patch` (pin A of u_latn on dB in place of
+CLK) was caught by `signoff run signoff/altsen.toml --only faults` (logs in `/tmp/h-ctrlsim/faults`)
+with failures = 5376, which is 1344 protocol errors (LAT high while a WL falls) in each run.
+
+### Failure met
+
+The first gate run at tt failed with 3352 failures, and the RTL run with 2482 (run folder
+`/tmp/h-ctrlsim/try3`). In the windowed passes SE rose during writes and CS and CSB were not
+complementary when a WL rose. The bench's own SDF script had given every input, CLK included, a
+0.1 ns edge and its own load estimates, so lg fell 0.113 ns after CLK and the input latches took
+the change at 0.1 ns. The typical SDF is now written with the flow's own constraints
+(`flow/orfs/constraint.sdc`, CLK from a `buf_8` and the inputs from a `buf_1`) and the flow's SPEF,
+as the flow's slow and fast SDF are, and lg falls 0.076 ns after CLK. The margin depends on the CLK
+edge, so a slower CLK driver than the flow's can make this bench fail again.
+
 ## Bitcell
 
 `spice/bitcell.sp` is two equal halves, an inverter with its access device each, so that the
@@ -622,15 +738,17 @@ Design failures met, each with its cause and fix:
   instance (xmac.xcore...) while that deck instantiates altsen_core directly, and ngspice refused
   them. Fix: the generator takes the array's parent as an argument.
 
-Standby leakage, attempts (leakage bench at ff_hot, schematic):
+Standby leakage, attempts (leakage bench at ff_hot, `signoff sim`; schematic unless the row says otherwise):
 
 | Attempt | Change | Controller (uA) | Bitcells (uA) | Column circuits (uA) | nA a bit |
 |---|---|---:|---:|---:|---:|
 | 1 | the restore's crowbar removed (first cut) | 1.953 | 0.769 | 3.021 | 22.43 |
 | 2a | controller drivers sized to their loads (96049f9, first-cut restore) | 1.112 | 0.769 | 2.961 | 18.91 |
 | 2b | with the second-cut restore (tail stacked under a minimum-L switch) | 1.113 | 0.769 | 1.288 | 12.38 |
+| 3a | the same design, standby taken after 1 us instead of 60 ns (schematic) | 1.209 | 0.769 | 0.717 | 10.52 |
+| 3b | bitcell pull-up 0.15/0.25 instead of 0.15/0.13 (extracted core) | 1.209 | 0.555 | 0.711 | 9.66 |
 
-The row is still missed after two attempts. Analysis for attempt 3:
+After attempt 2 the row was still missed. The analysis then:
 - Bitcells: 0.769 uA from their own supply, 3.0 nA a cell; with their bitline-side leakage (through
   the precharge, counted under the column circuits) about 3.9 nA a cell, the floor of a minimum-L
   6T on sg13_lv. Together about 1.0 uA of the 2.56 uA allowed.
@@ -641,6 +759,25 @@ The row is still missed after two attempts. Analysis for attempt 3:
 - Controller: 1.11 uA, mostly the 11 latches, the SE buf_16 and the CSB inv_8 drivers.
 - What would close it: locate the 0.5 uA, then trim the controller's latches and drivers to about
   0.6 uA; bitcells 1.0 + columns 0.72 + controller 0.6 = 2.3 uA, 9.1 nA a bit.
+
+Attempt 3 located the missing column current. A hand run of one group in standby at ff_hot (an
+operating point with every cell and latch set, a supply a block) gave 127 nA from the precharge
+(the cells' bitline leakage, the csa enable's 44 nA and the write driver's 15 nA, all fed through
+the open column) and 52 nA from the restore, 179 nA a group. The whole macro, run for 2 us after the
+read (schematic, the leakage deck with its low phase stretched, in a scratch copy), showed the
+column current falling from 1.13 uA at 54-74 ns to 0.755 uA at 200 ns and 0.716 uA at 1 us and
+2 us, while the controller rose from 1.11 to 1.21 uA. The sense path's nodes (SO, SOB, X, T1) are
+left low by the read and recharge by leakage alone, so the bench's old 60 ns window measured that
+recharge and not standby. The leakage bench now takes the mean over the last 20 ns of a 1 us low
+phase (rows 3a and 3b are the 1.00-1.02 us window of the 2 us runs).
+
+With the sense path settled the bitcells are the next share. The kit's lv PMOS leaks 8.1 nA/um at
+minimum length at ff_hot and 1.4 nA/um at 0.25 um (the lv NMOS is the other way round, 3.7 nA/um at
+0.13 um and 25 nA/um at 0.5 um, single-device operating points), so the pull-up went to 0.15/0.25.
+Read SNM, worst corner, fell from 190.15 to 161.79 mV (ff, 1.08 V, 105 C; `signoff sim
+signoff/altsen.toml snm`, every corner, schematic), against the row's 100 mV. A weaker pull-up
+only eases writes.
+
 
 Checked, not a failure:
 - Hold at the pins: the windowed reads' inputs change 0.1 ns after CLK at the macro's pins, the
