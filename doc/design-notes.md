@@ -323,8 +323,9 @@ corners. Note that OpenRCX extracts one RC corner, which both Liberty corners sh
 
 Run on commit 15017c1 (the flow files of fb8e360) with `rm -rf build; make all`, which took
 81 s, and again by `signoff sim signoff/altsen.toml ctrl_flow --out /tmp/h-flow/flow`. Both runs
-gave the same layout (equal hashes of every odb from 1_synth on) and the same figures. Timing is
-the flow's STA on its own extraction of the routed layout.
+gave the same layout (equal hashes of every odb from 1_synth on) and the same figures, and so did
+`rm -rf build; make all` (72 s) and the bench (`/tmp/h-flow/merged/flow`) on commit d4819c6. Timing
+is the flow's STA on its own extraction of the routed layout.
 
 | Figure | Slow | Fast |
 |---|---:|---:|
@@ -357,36 +358,42 @@ of cells, and the nets carry 300.4 fF of wire, the most on wlenb (26.8 fF) and t
 
 `signoff sim signoff/altsen.toml access --corner C --out /tmp/h-flow/access_C`, extracted core, on
 commit 15017c1. The Yosys column is the CI run of d2990ec with the Yosys netlist and the extracted
-core.
+core, and only the controller differs between the two. After main was merged again (commit d4819c6,
+with the leakage bench's new standby window and the bitcell pull-up at L 0.25), the same layout
+came out of the flow and the benches were run once more (`/tmp/h-flow/merged/access_C`).
 
-| Corner | Access, routed (ns) | Access, Yosys (ns) | Change (ps) | Read errors, routed | CLK to WL, routed (ns) |
-|---|---:|---:|---:|---:|---:|
-| tt | 2.148 | 2.119 | +29 | 0 | 0.384 |
-| ss_cold | 3.693 | 3.638 | +55 | 0 | 0.617 |
-| ff_hot | 1.616 | 1.597 | +19 | 0 | 0.273 |
-| sf_hot | **3.006** | 2.969 | +37 | 0 | 0.465 |
-| fs_cold | 2.673 | 2.633 | +40 | 0 | 0.502 |
+| Corner | Access, routed (ns) | Access, Yosys (ns) | Change (ps) | Read errors, routed | CLK to WL, routed (ns) | Access, routed, d4819c6 (ns) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 2.148 | 2.119 | +29 | 0 | 0.384 | 2.147 |
+| ss_cold | 3.693 | 3.638 | +55 | 0 | 0.617 | 3.692 |
+| ff_hot | 1.616 | 1.597 | +19 | 0 | 0.273 | 1.616 |
+| sf_hot | **3.006** | 2.969 | +37 | 0 | 0.465 | **3.006** |
+| fs_cold | 2.673 | 2.633 | +40 | 0 | 0.502 | 2.672 |
 
-Every read was right at every corner. The routed controller moves sf_hot over the 3.0 ns limit by
-6 ps, beside the ss_cold miss that was already open. The same bench with the Yosys netlist in a
-copy of the tree (`/tmp/h-flow/yosys_access_sf_hot`, extracted core) gave 2.9685 ns, as in CI, with
-CLK to WL at 0.4288 ns. The routed netlist's 36 ps of extra CLK to WL thus accounts for the whole
-change, and most of it is the wire on wlenb, the `inv_8` that gates all 16 wordlines. At sf_hot the
-unselected columns still close before WL, by 0.365 ns on CSB and 0.318 ns on CS (0.365 and
-0.336 ns with the Yosys netlist).
+Every read was right at every corner in both sets of runs. The routed controller moves sf_hot over
+the 3.0 ns limit by 6 ps, beside the ss_cold miss that was already open. The same bench with the
+Yosys netlist in a copy of the tree (`/tmp/h-flow/yosys_access_sf_hot`, commit 15017c1, extracted
+core) gave 2.9685 ns, as in CI, with CLK to WL at 0.4288 ns. The routed netlist's 36 ps of extra
+CLK to WL thus accounts for the whole change, and most of it is the wire on wlenb, the `inv_8` that
+gates all 16 wordlines. At sf_hot the unselected columns still close before WL, by 0.365 ns on CSB
+and 0.318 ns on CS (0.365 and 0.336 ns with the Yosys netlist).
 
-Standby leakage at ff_hot (`signoff sim signoff/altsen.toml leakage --corner ff_hot --out
-/tmp/h-flow/leak`, extracted core):
+Standby leakage at ff_hot (`signoff sim signoff/altsen.toml leakage --corner ff_hot`, extracted
+core), with the routed controller in `/tmp/h-flow/leak` (15017c1) and `/tmp/h-flow/merged/leak`
+(d4819c6). The Yosys columns are the CI run of d2990ec and attempt 3b of the leakage notes below,
+each on the same bench as the routed run beside it.
 
-| Part | Routed (uA) | Yosys, CI run of d2990ec (uA) |
-|---|---:|---:|
-| Controller | 1.276 | 1.113 |
-| Bitcells | 0.769 | 0.769 |
-| Column circuits | 1.400 | 1.400 |
-| leak_na_per_bit | 13.46 | 12.82 |
+| Part | Routed, 15017c1 (uA) | Yosys, d2990ec (uA) | Routed, d4819c6 (uA) | Yosys, attempt 3b (uA) |
+|---|---:|---:|---:|---:|
+| Controller | 1.276 | 1.113 | 1.372 | 1.209 |
+| Bitcells | 0.769 | 0.769 | 0.555 | 0.555 |
+| Column circuits | 1.400 | 1.400 | 0.711 | 0.711 |
+| leak_na_per_bit | 13.46 | 12.82 | **10.30** | 9.66 |
 
-The 9 added buffers and the flow's larger decoder gates add 0.163 uA to the controller, so the
-standby_leakage row misses by more than before.
+The routed controller leaks 0.163 uA more on both benches, so standby_leakage, which attempt 3b
+had met with the Yosys netlist, is missed again by 0.30 nA a bit. By the typical Liberty's leakage
+figures two thirds of the increase are the 9 added buffers and the rest the flow's larger decoder
+gates (`nor2b_2`, `nor2_2`).
 
 ### Failures met
 
@@ -400,6 +407,12 @@ standby_leakage row misses by more than before.
   controller itself.
 - CORE_UTILIZATION 50 stopped in the floorplan with PDN-0185, since the core was too narrow for the
   platform's TopMetal1 straps. Fix: 30 is kept.
+- Standby leakage at ff_hot is 10.30 nA a bit against 10 with the routed controller on d4819c6.
+  Cause: the buffers and larger gates that the flow adds to the decoders for setup at the row
+  decoders' data checks. With timing-driven placement off (GPL_TIMING_DRIVEN 0,
+  `/tmp/h-flow/notd`) the flow added 10 buffers instead of 9 (setup slack 0.0892 ns), so that
+  does not help and was not kept. A row decoder with less fanout on each latch (predecoded address
+  pairs) would likely need fewer buffers, and that changes the controller's RTL.
 - After global routing repair_timing reported a setup slack of -0.017 ns at `g_wl[7].u_d` that it
   could not repair (RSZ-0062). On the extracted SPEF of the routed layout the final STA gives
   +0.0631 ns, which the bench judges. The two differ by 80 ps, so the margin is thin.
