@@ -412,12 +412,12 @@ gates (`nor2b_2`, `nor2_2`).
   decoders' data checks. With timing-driven placement off (GPL_TIMING_DRIVEN 0,
   `/tmp/h-flow/notd`) the flow added 10 buffers instead of 9 (setup slack 0.0892 ns), so that
   does not help and was not kept. With the repair after global routing skipped
-  (SKIP_INCREMENTAL_REPAIR 1, `/tmp/h-flow/noinc`, checked on a copy of d4819c6 in
+  (SKIP_INCREMENTAL_REPAIR 1, `/tmp/h-flow/noinc`, checked on a copy of c52b31e in
   `/tmp/h-flow/noinc_leak` and `/tmp/h-flow/noinc_access_sf_hot`) the flow added 5 buffers, the
   setup slack fell to 0.0405 ns, the controller leaked 1.328 uA and the macro 10.13 nA a bit, and
   access at sf_hot was 3.0059 ns. That still misses, with less setup margin, so it was not kept
-  either. A row decoder with less fanout on each latch (predecoded address
-  pairs) would likely need fewer buffers, and that changes the controller's RTL.
+  either. A row decoder with less fanout on each latch (predecoded address pairs) would likely
+  need fewer buffers, and that changes the controller's RTL.
 - After global routing repair_timing reported a setup slack of -0.017 ns at `g_wl[7].u_d` that it
   could not repair (RSZ-0062). On the extracted SPEF of the routed layout the final STA gives
   +0.0631 ns, which the bench judges. The two differ by 80 ps, so the margin is thin.
