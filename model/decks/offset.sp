@@ -25,7 +25,7 @@ ITEST BLB0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(q)
-dc ITEST -60u 60u 0.25u
+dc ITEST -60u 60u 0.5u
 wrdata offset.txt v(q)
 .endc
 .end
