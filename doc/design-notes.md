@@ -586,8 +586,8 @@ Design failures met, each with its cause and fix:
   at 3.6 ns) once the bitcell's pull-up became 0.15/0.25. The bench now starts the cells in a
   checkerboard.
 - At ff_hot one offset sample did not switch within the sweep of +-20 uA. The sweep is now +-60 uA
-  in 0.5 uA steps, so that a sample takes about as long as before (linear interpolation between
-  steps adds well under 0.2 uA of error to an offset sigma of about 2.5 uA).
+  in 0.5 uA steps, so that a sample takes about as long as before. Interpolating between steps errs
+  by at most 0.25 uA, against an offset sigma of about 2.5 uA at ss_cold.
 
 ## Bitcell
 
