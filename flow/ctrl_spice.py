@@ -9,7 +9,7 @@ from collections import Counter, OrderedDict
 
 POWER = ("VDD", "VSS")
 
-# The macro's fixed port order (architecture: altsen_ctrl ports; the order every deck uses).
+# The port order that every deck uses for altsen_ctrl
 PORT_ORDER = {
     "altsen_ctrl": (
         ["CLK"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)] + ["WE"]

@@ -1,7 +1,4 @@
-"""Short tests of flow/ctrl_reports.py on the reports in tests/cases/: ctrl_timing.rpt is a trimmed
-copy of a final per-corner report, ctrl_timing_no_fast_hold.rpt the same without its fast hold
-section, ctrl_timing_garbled.rpt the same with one slack line cut short; ctrl_route_*.log and
-ctrl_route_drc_*.rpt are trimmed route logs and DRC reports."""
+"""Short tests of the flow report reader."""
 
 import subprocess
 import sys

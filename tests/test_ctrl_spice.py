@@ -1,6 +1,4 @@
-"""Short tests of flow/ctrl_spice.py on the hand-written netlist tests/cases/ctrl_tiny.v and its
-hand-written parasitics tests/cases/ctrl_tiny.spef, against the kit's own standard-cell SPICE
-library (port order output first)."""
+"""Short tests of the controller netlist writer."""
 
 import os
 import subprocess
