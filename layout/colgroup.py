@@ -78,7 +78,7 @@ PORTS = ("BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CS
          "SE LAT DL DLB Q VDD VSS").split() + ["SO", "SOB"]
 
 # Matched devices split into units: name -> number of units (fingers shared out evenly)
-SPLIT = {"XS.M1": 2, "XS.M2": 2, "XS.M3": 2, "XS.M4": 2, "XR.R1": 4, "XR.R2": 4}
+SPLIT = {"XS.M1": 2, "XS.M2": 2, "XS.M3": 2, "XS.M4": 2, "XR.R1": 2, "XR.R2": 2}
 
 # Sections left to right, each an upper (P) and a lower (N) row starting at one x. The upper row is
 # mirrored, so both rows face the channel with their gates. "D:name" is a dummy like that unit,
@@ -94,8 +94,7 @@ SECTIONS = [
     ("quad", ["D:XS.M1.0", "XS.M1.0", "XS.M2.0", "XS.M5", "D:XS.M2.0"],
      ["D:XS.M2.1", "XS.M2.1", "XS.M1.1", "XS.M6", "D:XS.M1.1"]),
     ("diodes", ["XS.M3.0", "XS.M4.0", "XS.MEQ"], ["XS.M4.1", "XS.M3.1", "XS.MEN"]),
-    ("pair", ["D:XR.R1.0", "XR.R1.0", "XR.R2.0", "XR.R2.1", "XR.R1.1", "D:XR.R2.1"],
-     ["D:XR.R2.2", "XR.R2.2", "XR.R1.2", "XR.R1.3", "XR.R2.3", "D:XR.R1.3"]),
+    ("pair", ["D:XR.R1.0", "XR.R1.0", "XR.R2.0", "D:XR.R2.0"], ["D:XR.R2.1", "XR.R2.1", "XR.R1.1", "D:XR.R1.1"]),
     ("loads", [f"XR.{name}" for name in ("P1", "P4", "AEQ", "P3", "P2", "R3", "R4", "RT2", "SIP")],
      [f"XR.{name}" for name in ("RT1", "RT0", "N5", "N6", "N7", "SIN")]),
     ("latch", [f"XR.{name}" for name in ("I1P", "LP", "TP", "KP2", "KP1", "ILP", "BP")],
