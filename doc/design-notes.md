@@ -498,55 +498,97 @@ Checked, not a failure:
   bench buffers' skew taken out (Controller notes). All reads were right at every corner, on the
   schematic and on the extracted core.
 
-Access at ss_cold with 10 fixed mismatch seeds on the extracted core (`make access-mismatch`, before
-the CI run): 0 wrong bits in every sample; access 3.938, 3.883, 3.700, 4.173, 3.752, 3.608, 3.911,
-3.759, 3.640 and 3.825 ns (samples 1 to 10), mean 3.82 ns, sigma 0.167 ns. The target exits
-non-zero because the read_access row misses.
+Access at ss_cold with 10 fixed mismatch seeds on the extracted core of the first floorplan (`make
+access-mismatch`, before the CI run of d2990ec) gave 0 wrong bits in every sample and an access of
+3.938, 3.883, 3.700, 4.173, 3.752, 3.608, 3.911, 3.759, 3.640 and 3.825 ns (samples 1 to 10), mean
+3.82 ns, sigma 0.167 ns. The target exited non-zero because the read_access row missed. The same
+seeds on the final drawn core (dbb1cbd, `signoff sim signoff/altsen.toml access --corner ss_cold
+--samples 10 -j 3` in /tmp/h-layout/acc_mm) gave 0 wrong bits in every sample and 2.527, 2.566,
+2.499, 2.585, 2.497, 2.540, 2.568, 2.612, 2.561 and 2.606 ns, mean 2.556 ns, sigma 0.040 ns, against
+2.396 ns without mismatch.
 
 ## Drawn core
 
-`layout/colgroup.py` draws one column group from the kit's PCells: two rows of devices in sections
-(precharge, mux, quad with the restore's pair, latch and buffer), each PMOS run in an n-well with its
-own ties and substrate ties along the rest, and one Metal4 track a net in a channel between the
-rows, reached by Metal3 stubs from the upper row and Metal5 stubs from the lower. The quad is in
-common centroid with dummies (M3/M4 outside, M1/M2 in the middle, M5/M6 and the equaliser at the
-centre) and the restore's input pair is interdigitated ABBAABBA with dummies at both ends. Every
-port, and SO/SOB, is labelled on its track.
+`layout/colgroup.py` draws one column group from the kit's PCells in seven sections, left to right:
+precharge, mux, quad, diodes (M3/M4 with the equaliser and the enable), the restore's input pair,
+its loads and stage 2, and the latch with the buffer. Each section has an upper and a lower row that
+face a Metal4 channel with their gates, and the upper row is mirrored. Devices that share a net with
+their neighbour are joined on Metal2 (gate to gate, bar to bar, a drain bar to the next gate), so
+DL and DLB run as source bars from the mux into the quad. What is left goes onto the channel: one
+track a net, only as long as the net's landings span, reached by Metal3 stubs from the upper row and
+Metal5 stubs from the lower. Tracks are on a 1.4 um pitch and are chosen to shorten the stubs, with
+SO/SOB, DL/DLB, X, A1/A2 and T1 weighted up. Each section's channel is only as deep as its own
+tracks. The supply rails run along the outer edges of both rows, and the n-well ties sit under the
+VDD rail or, for M3/M4, inside their own wells on the rail side of the device.
 
-| Figure | Value (`signoff run signoff/colgroup.toml`) |
+Matched devices are drawn in common centroid across the two rows: M1/M2 as two units each with M5
+and M6 facing each other across the channel, M3/M4 as two units each, and the input pair R1/R2 as
+two units of four fingers each (a 2 x 2 cross), each row with a dummy at both ends. Every port, and
+SO/SOB, is labelled on its track.
+
+| Figure | Value (`signoff run signoff/colgroup.toml`, run of dbb1cbd in /tmp/h-layout/cg3) |
 |---|---|
-| Area | 157.8 x 31.5 um, 4963 um2 |
-| Wiring | 544 fF in all; SO 58, SOB 51, DL 58, DLB 52, X 36, A1 35, A2 33, T1 32 fF |
-| DRC, LVS | zero errors; 75 devices and 25 ports match |
+| Area | 132.3 x 30.3 um, 4004 um2 |
+| Wiring | 288 fF in all, with SO 33.2, SOB 31.8, DL 31.4, DLB 32.0, X 18.1, A1 15.1, A2 15.1, T1 16.9 fF |
+| DRC, LVS | zero errors, and 75 devices and 25 ports match |
 | sense_stability, extracted | 0% at every corner |
+| Planted fault quad_gate_via | caught by LVS |
 
-The extraction costs far more than the 0.6 ns kept for it. Read access of the whole macro with the
-extracted core (`signoff sim signoff/altsen.toml access`, every corner) against the schematic with
-the wire estimates of the second cut:
+A net's wiring here is the sum of every extracted capacitance on it, to the supplies and to other
+nets. Read access of the whole macro (`signoff sim signoff/altsen.toml access`) with the extracted
+core, against the schematic with the wire estimates of the second cut:
 
-| Corner | Schematic (ns) | Extracted (ns) |
-|---|---|---|
-| tt | 1.368 | 2.119 |
-| ss_cold | 2.254 | 3.638 |
-| ff_hot | 1.031 | 1.597 |
-| sf_hot | 1.860 | 2.969 |
-| fs_cold | 1.672 | 2.633 |
-| ff, 1.32 V, -40 C | | 1.362 |
+| Corner | Schematic (ns) | Extracted, d2990ec (ns) | Extracted, final (ns) |
+|---|---|---|---|
+| tt | 1.368 | 2.119 | 1.445 |
+| ss_cold | 2.254 | 3.638 | 2.396 |
+| ff_hot | 1.031 | 1.597 | 1.098 |
+| sf_hot | 1.860 | 2.969 | 1.978 |
+| fs_cold | 1.672 | 2.633 | 1.767 |
+| ff, 1.32 V, -40 C | | 1.362 | 0.935 |
 
-Cause: the estimates assumed about 10 um of local wire a net, while the channel carries each net
-from its leftmost to its rightmost landing, and every landing's stub crosses the channel. The
-restore's stage 1 (A1/A2 and T1) carries 32 to 36 fF against 3 fF, and SO/SOB and DL/DLB 51 to 58
-fF against 1.2 and 5 fF. Tried: a track pitch of 0.6 um (SO 63 fF, DL 65 fF, wiring 544 fF) and 1.5
-um (SO 62 fF, DL 61 fF, 579 fF); coupling to the neighbouring tracks and stubs dominates, so 1.0 um
-stays. What would close it: the restore's stage 1 drawn beside the quad with A1/A2, T1 and SO/SOB on
-short Metal1 and Metal2 runs inside the section, and the channel kept for the ports.
+The d2990ec figures are from its CI run. The final ss_cold figure is from /tmp/h-layout/acc_2, the
+other corners from /tmp/h-layout/acc_2c, and the crossing from `--corner ff_hot --at temp=-40` in
+/tmp/h-layout/acc_ffcold. Every read was right in each of them.
+
+### Attempts
+
+The first floorplan carried each net on the shared channel from its leftmost to its rightmost
+landing, and every landing's stub crossed the whole channel. That gave 51 to 58 fF on SO/SOB and
+DL/DLB and 32 to 36 fF on X, A1/A2 and T1, against estimates of 1 to 5 fF, and an access of 3.638
+ns at ss_cold.
+
+| Attempt | Change | SO / SOB | DL / DLB | X | A1 / A2 | T1 | All (fF) | ss_cold access (ns) |
+|---|---|---|---|---|---|---|---|---|
+| | first floorplan (d2990ec) | 58 / 51 | 58 / 52 | 36 | 35 / 33 | 32 | 544 | 3.638 |
+| 1 | track pitch 0.6 um, and 1.5 um | 63, 62 | 65, 61 | | | | 544, 579 | none recorded |
+| 2 | rows facing the channel, Metal2 joins, tracks over the landings only | 34.6 / 34.1 | 31.4 / 32.0 | 18.1 | 16.3 / 16.6 | 18.8 | 294 | 2.416 |
+| 3 | input pair in two units a side instead of four | 33.2 / 31.8 | 31.4 / 32.0 | 18.1 | 15.1 / 15.1 | 16.9 | 288 | 2.396 |
+
+Attempt 2 (7e1cf70) is the structure described above with the input pair in four units a side,
+interdigitated ABBA in each row. Its wiring is from `signoff run signoff/colgroup.toml` in
+/tmp/h-layout/cg2 and its access from /tmp/h-layout/acc_1 (ss_cold) and /tmp/h-layout/acc_1c: tt
+1.445, ff_hot 1.096, sf_hot 1.974 and fs_cold 1.774 ns. Attempt 3 (dbb1cbd) draws the pair as two
+units of four fingers a side. That removes one landing each from SO, SOB, A1 and A2 and four edge
+strips from T1, and shortens the SO/SOB and A1/A2 tracks by about 4 um. Its figures are those of the
+tables above. Its gain in access is 20 ps at ss_cold and 8 ps at fs_cold, and at the other corners
+the two attempts are within 4 ps of each other.
+
+What limits it now is inside the devices, not the channel. On attempt 2's layout, `signoff extract`
+with the track pitch at 1.0, 2.0 and 3.0 um gave SO 35.7, 34.4 and 35.0 fF (34.6 at 1.4 um), and a track choice that
+also weighed side-by-side runs and stub crossings moved no critical net by more than 1 fF. Of SO's
+33 fF, 7.7 fF is to X and 5.0 fF to DL, between the strips and gates of M3 and M1, and each of DL's
+four bitlines adds 4.6 fF through the mux PMOS. Against the 320 fF that SO carries in all (C(SO)
+in the operating-point table), the channel's few femtofarads are small. Stage 2 reordered so
+that R4 and N7 sit next to the latch, to shorten B, left B at 5.1 fF (from 5.2) and lengthened the
+A1/A2 tracks by 4 um, so it was dropped.
 
 Magic's extraction for this kit gives no n-well junction capacitance, so the wells of M3/M4 (tied
-to SO/SOB, about 25 fF each by hand from their area and edge) are missing from the extracted
-netlist; the schematic carried 12 fF each for them. A hand run of sa_step at ss_cold with 25 fF
-added on SO and SOB moved the overshoot from 0.41% to 0.46% (first floorplan). The access figures
-above are therefore slightly optimistic. The development bench csa_op probes devices by name, so
-with colgroup listed it needs `--schematic`.
+to SO/SOB, about 25 fF each by hand from their area and edge in the first floorplan) are missing
+from the extracted netlist; the schematic carried 12 fF each for them. A hand run of sa_step at
+ss_cold with 25 fF added on SO and SOB moved the overshoot from 0.41% to 0.46% (first floorplan).
+The extracted access figures are therefore slightly optimistic. The development bench csa_op probes
+devices by name, so with colgroup listed it needs `--schematic`.
 
 ## Crossings
 
@@ -557,7 +599,7 @@ run with the kit's corner sections, schematic unless named).
 |---|---|---|---|---|
 | ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | |
 | ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | |
-| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 1.362 ns extracted, all reads right |
+| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.935 ns extracted (final core), all reads right |
 | ff with wcs passives | 0% | | | |
 | ss with bcs passives | 0% | | | |
 
