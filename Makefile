@@ -98,9 +98,9 @@ clean:
 	rm -rf $(BUILD)
 
 # The access bench on the schematic at every corner, for the datasheet's side-by-side figures
-# (about 10 minutes on 5 cores).
+# (one ngspice run a core).
 access-schematic: tools all
-	signoff sim signoff/altsen.toml access --schematic -j 5 --out $(BUILD)/signoff/access-schematic
+	signoff sim signoff/altsen.toml access --schematic -j $(shell nproc) --out $(BUILD)/signoff/access-schematic
 
 # The datasheet's plots in doc/img, from the whole sign-off run (`make check`) and access-schematic.
 datasheet:

@@ -55,15 +55,31 @@ module altsen_ctrl (
   end
   (* keep *) sg13g2_dlhq_1 u_lwe (.D(WE), .GATE(lg), .Q(WEl));
 
-  // ---------------------------------------------------------------- decoders (synthesised)
-  // They follow the latches, so they settle while CLK is low and hold while it is high.
+  // ---------------------------------------------------------------- row predecoder
+  // Two one-hot predecoders of two bits each, then one nand2_1 a row. Each latched bit drives
+  // four size-1 gates and each predecoded line four nand2_1 inputs, so the flow needs no fanout
+  // buffers; a synthesised 4-to-16 decoder gave each bit 16 loads and the flow nine buffers,
+  // about 120 nA of standby current at ff_hot.
+  logic [3:0] pa;            // one-hot: Al[3:2]
+  logic [3:0] pb;            // one-hot: Al[5:4]
   logic [15:0] rowb;         // one-cold: Al[5:2]
+  (* keep *) sg13g2_nor2_1  u_pa0 (.A(Al[2]), .B(Al[3]), .Y(pa[0]));
+  (* keep *) sg13g2_nor2b_1 u_pa1 (.A(Al[3]), .B_N(Al[2]), .Y(pa[1]));
+  (* keep *) sg13g2_nor2b_1 u_pa2 (.A(Al[2]), .B_N(Al[3]), .Y(pa[2]));
+  (* keep *) sg13g2_and2_1  u_pa3 (.A(Al[2]), .B(Al[3]), .X(pa[3]));
+  (* keep *) sg13g2_nor2_1  u_pb0 (.A(Al[4]), .B(Al[5]), .Y(pb[0]));
+  (* keep *) sg13g2_nor2b_1 u_pb1 (.A(Al[5]), .B_N(Al[4]), .Y(pb[1]));
+  (* keep *) sg13g2_nor2b_1 u_pb2 (.A(Al[4]), .B_N(Al[5]), .Y(pb[2]));
+  (* keep *) sg13g2_and2_1  u_pb3 (.A(Al[4]), .B(Al[5]), .X(pb[3]));
+  for (genvar r = 0; r < 16; r++) begin : g_row
+    (* keep *) sg13g2_nand2_1 u_r (.A(pa[r % 4]), .B(pb[r / 4]), .Y(rowb[r]));
+  end
+
+  // ---------------------------------------------------------------- column decoder (synthesised)
+  // It follows the latches, so it settles while CLK is low and holds while CLK is high.
   logic [3:0] dec;           // one-hot: Al[1:0]
   logic [3:0] Dn;
   logic       rd;
-  for (genvar r = 0; r < 16; r++) begin : g_row
-    assign rowb[r] = (Al[5:2] != 4'(r));
-  end
   for (genvar c = 0; c < 4; c++) begin : g_dec
     assign dec[c] = (Al[1:0] == 2'(c));
   end
@@ -102,11 +118,12 @@ module altsen_ctrl (
   (* keep *) sg13g2_inv_4   u_clmpb (.A(clmpn), .Y(CLMPB));
 
   // SE = wlen & !WEl into about 130 fF (four csa enables with their Miller charge, the restores'
-  // SE inverters, tails and equalisers, and wire): nor2_2 into buf_16, whose own first stage
-  // gives the output stage a sharp edge.
+  // SE inverters, tails and equalisers, and wire): nor2_2 into buf_8, whose own first stage
+  // gives the output stage a sharp edge. A buf_16 rose faster but drew 164 nA in standby at
+  // ff_hot, twice the buf_8's, and the read does not need its edge.
   logic sea;
   (* keep *) sg13g2_nor2_2 u_sea (.A(WEl), .B(wlenb), .Y(sea));
-  (* keep *) sg13g2_buf_16 u_se  (.A(sea), .X(SE));
+  (* keep *) sg13g2_buf_8  u_se  (.A(sea), .X(SE));
 
   // LAT = c0 & dB & !WEl: nand3_1 with CLK on A (fastest input, so LAT falls first) into inv_2,
   // about 20 fF.

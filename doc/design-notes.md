@@ -72,11 +72,12 @@ curves gave the same lobes as meas.snm to 0.01 mV.
 The controller is `rtl/altsen_ctrl.sv`, and the benches run its routed netlist from the stock flow
 (Controller flow, below). `make build/ctrl/altsen_ctrl.v` builds the Yosys netlist alone with
 `flow/synth.tcl` (Yosys, read_slang; the kit cells that the RTL instantiates by name are read from
-the typical Liberty as blackboxes and kept; abc maps only the decoders; hilomap for constants).
+the typical Liberty as blackboxes and kept; abc maps only the column decoder and the data
+inverters; hilomap for constants).
 `flow/ctrl_spice.py` writes a gate netlist as `.subckt altsen_ctrl`, each instance in the port order
 of the kit's own `.subckt` line, and `make ctrl` gives it the routed netlist to write
-`build/ctrl/altsen_ctrl.sp`. The Yosys netlist of the current RTL has 92 cells, 540 transistors (the
-generator's count over the kit's subcircuit bodies). The generator stops with a non-zero exit on a
+`build/ctrl/altsen_ctrl.sp`. The routed netlist of the current RTL has 94 cells, 536 transistors
+(the generator's count over the kit's subcircuit bodies). The generator stops with a non-zero exit on a
 cell not in the kit, a cell port unconnected or unknown, a constant on a pin, an assign joining two
 ports, a port or net with nothing on it (or a net with one pin), or text it can't parse;
 `tests/test_ctrl_spice.py` runs it on `tests/cases/ctrl_tiny.v`.
@@ -88,12 +89,12 @@ transparent while act is low. The outputs are:
 
 | Output | Function | Gates | Load |
 |---|---|---|---|
-| WL[r] | dA & (A[5:2] == r) | `inv_8` (wlenb, shared) into one `nor2_2` a row | 16 access gate pairs and 8 fF |
+| WL[r] | dA & (A[5:2] == r) | predecoders of A[3:2] and A[5:4] (`nor2_1`, `nor2b_1`, `and2_1`), one `nand2_1` a row, then with wlenb (`inv_8`, shared) one `nor2_2` a row | 16 access gate pairs and 8 fF |
 | CS[c] | A[1:0] == c | decoder, `inv_1`, `inv_1` | 8 NMOS 2.0/0.13 and 14 fF |
 | CSB[c] | A[1:0] != c | decoder, `inv_8` | 8 PMOS 32/0.13 and 14 fF, about 300 fF |
 | PCHB | act | `nor2_1`, `inv_1`, `buf_4` | 16 precharge columns and 14 fF |
 | CLMPB | act & WE | `nand2_1`, `inv_4` | 32 clamps 3.0/0.13 and 14 fF |
-| SE | dA & !WE | wlenb, `nor2_2`, `buf_16` | see below |
+| SE | dA & !WE | wlenb, `nor2_2`, `buf_8` (`buf_16` before leakage attempt 4) | see below |
 | LAT | CLK & dB & !WE | `nand3_1` (CLK on A), `inv_2` | 4 restore latches and 14 fF |
 | WD[i], WDB[i] | dA & WE & !D[i], dA & WE & D[i] | wlenb, one `nor3_1` each | one write driver gate and 6 fF |
 
@@ -118,6 +119,7 @@ Miller charge adds to the gate), the restore's SE inverter (2/1), its tail (1.5/
 equaliser (2.0/0.13), and there is 14 fF of wire. The `inv_4` was also fed by a `nand2_1`, so its
 input edge was slow too. SE now comes from wlenb through a `nor2_2` into `buf_16`, whose own first
 stage gives the `inv_16` output stage a sharp edge. It still rises 0.07 to 0.16 ns after WL.
+Leakage attempt 4 (Whole macro, below) put a `buf_8` in its place.
 
 Standby leakage was cut by NOR gates on the outputs that are low in standby and on a fast path
 (WL, WD, WDB), so that two or three off PMOS are stacked on every row but the addressed one, and
@@ -354,6 +356,13 @@ the decoders afresh. The core is 61 um square (3716 um2) in a 97.2 um die, 33% f
 of cells, and the nets carry 300.4 fF of wire, the most on wlenb (26.8 fF) and the latch gate lg
 (13.8 fF). The fill is 668 `sg13g2_fill_2` and 35 `sg13g2_fill_1`.
 
+Leakage attempt 4 (Whole macro, below) changed the RTL: the row decoder is now two kept 2-to-4
+predecoders and one kept `nand2_1` a row, and SE's driver is a `buf_8`. `make ctrl` on that RTL
+(49 s) gave 0 violations, a worst setup slack of 0.0572 ns (slow) and 0.3287 ns (fast), both at a
+row's `g_wl[r].u_d` data check, and a worst hold slack of 2.8824 ns (slow) and 3.5362 ns (fast) at
+the latch `g_ld[1].u_l`. The routed netlist has 94 cells and 536 transistors and the flow added no
+buffers; its nets carry 272.2 fF of wire.
+
 ### Whole macro with the routed controller
 
 `signoff sim signoff/altsen.toml access --corner C --out /tmp/h-flow/access_C`, extracted core, on
@@ -407,7 +416,8 @@ gates (`nor2b_2`, `nor2_2`).
   controller itself.
 - CORE_UTILIZATION 50 stopped in the floorplan with PDN-0185, since the core was too narrow for the
   platform's TopMetal1 straps. Fix: 30 is kept.
-- Standby leakage at ff_hot is 10.30 nA a bit against 10 with the routed controller on d4819c6.
+- Standby leakage at ff_hot was 10.30 nA a bit against 10 with the routed controller on d4819c6
+  (fixed by leakage attempt 4: a predecoded row decoder and SE's `buf_8`, 9.43 nA a bit).
   Cause: the buffers and larger gates that the flow adds to the decoders for setup at the row
   decoders' data checks. With timing-driven placement off (GPL_TIMING_DRIVEN 0,
   `/tmp/h-flow/notd`) the flow added 10 buffers instead of 9 (setup slack 0.0892 ns), so that
@@ -439,7 +449,7 @@ The bench makes four runs, and each row figure is the sum over them.
 
 | Run | Design | Delays |
 |---|---|---|
-| rtl | `rtl/altsen_ctrl.sv`, decoders behavioural | typical SDF of the cells that the RTL names |
+| rtl | `rtl/altsen_ctrl.sv`, column decoder behavioural | typical SDF of the cells that the RTL names |
 | gates_typical | routed netlist `build/ctrl/altsen_ctrl_routed.v` | OpenSTA on the typical Liberty with the flow's SPEF and constraints |
 | gates_slow | routed netlist | the flow's slow SDF, maximum delays |
 | gates_fast | routed netlist | the flow's fast SDF, minimum delays |
@@ -822,6 +832,8 @@ Standby leakage, attempts (leakage bench at ff_hot, `signoff sim`; schematic unl
 | 2b | with the second-cut restore (tail stacked under a minimum-L switch) | 1.113 | 0.769 | 1.288 | 12.38 |
 | 3a | the same design, standby taken after 1 us instead of 60 ns (schematic) | 1.209 | 0.769 | 0.717 | 10.52 |
 | 3b | bitcell pull-up 0.15/0.25 instead of 0.15/0.13 (extracted core) | 1.209 | 0.555 | 0.711 | 9.66 |
+| 3c | the routed controller in place of the Yosys netlist (extracted core, d4819c6) | 1.372 | 0.555 | 0.711 | 10.30 |
+| 4 | row predecoder and SE `buf_8` in the controller (extracted core, routed controller) | 1.150 | 0.555 | 0.710 | **9.43** |
 
 After attempt 2 the row was still missed. The analysis then:
 - Bitcells: 0.769 uA from their own supply, 3.0 nA a cell; with their bitline-side leakage (through
@@ -852,6 +864,22 @@ minimum length at ff_hot and 1.4 nA/um at 0.25 um (the lv NMOS is the other way 
 Read SNM, worst corner, fell from 190.15 to 161.79 mV (ff, 1.08 V, 105 C; `signoff sim
 signoff/altsen.toml snm`, every corner, schematic), against the row's 100 mV. A weaker pull-up
 only eases writes.
+
+Attempt 4 took the controller back under its share once the routed netlist had raised it to 1.372
+uA (3c). A hand bench of the routed controller alone (ff, 1.32 V, 105 C, CLK and every input low,
+one supply source a cell, `.op`; the same 1.372 uA in all as the macro bench's controller supply)
+gave the latches 359 nA, the five `inv_8` 170 nA, the SE `buf_16` 164 nA, the 20 `nor2_2` 151 nA
+and the 9 buffers that the flow had put on the latched row address 120 nA. Two changes:
+- The row decoder is drawn in the RTL as two 2-to-4 predecoders (A[3:2] and A[5:4], `nor2_1`,
+  `nor2b_1` and `and2_1`) and one `nand2_1` a row, all kept, so each latched bit drives four gates
+  and the flow adds no buffers: 1.232 uA in the same hand bench, setup slack 0.0448 ns.
+- SE's `buf_16` became a `buf_8`: 1.150 uA (hand bench), setup slack 0.0572 ns after placement.
+The leakage bench (`signoff sim signoff/altsen.toml leakage --corner ff_hot`, extracted core) then
+gave 1.150 uA for the controller and 9.43 nA a bit, and the row is met. The access bench on the same
+tree (`signoff sim signoff/altsen.toml access --corner C`, extracted core) read every bit right in
+2.4685 ns at ss_cold and 2.0389 ns at sf_hot (2.396 and 1.978 ns with the Yosys controller and
+`buf_16`, 3.0 allowed). SE now rises in 0.401 ns (10-90%) at ss_cold and 0.316 ns at sf_hot; the
+offset bench holds SE high and does not see this edge, and the reads stay right.
 
 
 Checked, not a failure:
