@@ -141,7 +141,8 @@ def timing_plot(run, out):
         axes.set_ylabel(name.upper(), rotation=0, ha="right", fontsize=7)
         axes.set_yticks([])
         axes.grid(True, axis="x", alpha=0.3)
-    rows[-1].set_xlabel("time (ns): write of word 20 at 6 ns, word 21 at 14 ns, read of word 20 at 22 ns")
+    rows[-1].set_xlabel("time (ns): writes of words 20 and 21 at 6 and 14 ns, read of word 20 at 22 ns",
+                        fontsize=8)
     save(figure, out / "timing.png")
 
 

@@ -54,14 +54,16 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        after WL, SE and WD have fallen.
      - Chain margins printed by the access bench at every corner; checkerboard with the address
        changing at the falling edge.
-     - Closed on transistors. The controller's Icarus bench is a later part (pending ctrl_sim).
+     - Closed on transistors and in Icarus: ctrl_sim found 0 failures on the RTL and on the routed
+       netlist at typical, slow and fast delays (CI run of 0d14b71), and the planted LAT fault is
+       caught with 5376.
    * - R5
      - Offset dominated by small restore inputs: about 0.2 to 0.3 of the cell current.
      - high
      - Restore inputs of 32 um2 each, loads of 3.2 um2, budget in millivolts at SO.
      - sense_offset, 40 seeds at ss_cold.
-     - 0.0842 of the cell current on the schematic (``signoff sim``, 40 seeds) and 0.0750 on the
-       extracted core (CI run of d2990ec); met.
+     - 0.0842 of the cell current on the schematic (``signoff sim``, 40 seeds) and 0.0767 on the
+       extracted core (CI run of 0d14b71); met.
    * - R6
      - CI time of the whole-macro transient.
      - medium
@@ -81,7 +83,8 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - No reset pin; every output defined after the first CLK-low phase; every bench starts with
        CLK low.
      - controller_reset in Icarus.
-     - Benches start low. The reset test is a later part (pending ctrl_sim).
+     - Closed: 0 outputs unknown after one CLK-low phase on the RTL and the routed netlist
+       (ctrl_sim, CI run of 0d14b71).
    * - R9
      - Read stability lowest at fs, hot, never run.
      - high
@@ -124,17 +127,20 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        restore whose A nodes rest equalised near VDD, with short loads and a stacked tail; a
        stronger SE driver.
      - read_access at every corner; the waveform table in the design notes (Second cut).
-     - Schematic with the new estimates: 2.254 ns at ss_cold, under the 2.4 ns budget. Extracted:
-       3.638 ns at ss_cold, missed; the drawn core's channel wiring is 10 to 40 times the
-       estimates (pending, attempt 1 of 3 on the extracted core). Waveforms in the design notes.
+     - Closed. Extracted, with the third drawn core and the routed controller: 2.469 ns at
+       ss_cold (CI run of 0d14b71); schematic 2.102 ns (``make access-schematic`` on 0d14b71).
+       The first drawn core gave 3.638 ns; its channel wiring was cut from 544 to 288 fF in
+       attempts 2 and 3 (design notes, Drawn core). Waveforms in the design notes.
    * - F2
      - Standby leakage 22.4 nA a bit against 10 at ff_hot.
      - high
-     - Attempts 2 and 3: wordline and column drivers sized to their loads, the restore's long tail
-       stacked under a minimum-L switch, parts printed apart.
+     - Attempts 2 to 4: wordline and column drivers sized to their loads, the restore's long tail
+       stacked under a minimum-L switch, parts printed apart, the bitcell pull-up lengthened and the
+       controller's row decoder predecoded.
      - standby_leakage at ff_hot.
-     - 12.38 nA a bit on the schematic (controller 1.113, bitcells 0.769, column circuits
-       1.288 uA), attempt 2 of 3; pending.
+     - Closed by attempts 3 and 4 (the 1 us standby window, the bitcell pull-up at L 0.25, a
+       predecoded row decoder and SE's ``buf_8``): 9.43 nA a bit on the extracted core (CI run
+       of 0d14b71).
    * - F3
      - The unselected columns' CSB closes after WD and WL rise at ff, 1.32 V, -40 C.
      - high

@@ -1,6 +1,7 @@
 """Read static noise margin from the butterfly curves."""
 
 import argparse
+import sys
 
 import numpy as np
 
@@ -34,7 +35,10 @@ def lobes(vin, qa, qb):
     diagonal has side x1 - x2 (the 45-degree rotation of Seevinck, List and Lohstroh, "Static-noise
     margin analysis of MOS SRAM cells", 1987). D = x1 - x2 is piecewise linear in c, so its extremes
     lie on the samples' breaks. The metastable crossing splits the lobes; a cell with one stable
-    state is split at c = 0 and its lost lobe is reported as measured (zero or negative)."""
+    state is split at c = 0 and its lost lobe is reported as measured (zero or negative). Curves
+    that cross more than three times have more than two stable states; the data states are the
+    outermost two, and each lobe is the one that touches its data state, bounded by the nearest
+    metastable crossing (the first and the last)."""
     g1 = qa - vin            # curve 1: c = y - x at each sample; must fall strictly with vin
     h2 = vin - qb            # curve 2: c = y - x = vin - f2(vin); must rise strictly with vin
     if np.any(np.diff(g1) >= 0):
@@ -63,15 +67,16 @@ def lobes(vin, qa, qb):
         if sign[a] < 0 < sign[b]:
             # zero of D between cs[a] and cs[b] by linear interpolation
             meta.append(cs[a] + (0 - d[a]) * (cs[b] - cs[a]) / (d[b] - d[a]))
-    if len(meta) > 1:
-        raise MeasError("the curves cross %d times: not a butterfly of two lobes" % (2 * len(meta) + 1))
-    if len(meta) == 1:
-        cm = meta[0]
-        above, below = cs >= cm, cs <= cm
-        if not np.any(d[cs > cm] <= EPS):
+    if meta:
+        c1, c2 = meta[-1], meta[0]       # lobe 1 lies above the last, lobe 2 below the first
+        above, below = cs >= c1, cs <= c2
+        if not np.any(d[cs > c1] <= EPS):
             raise MeasError("lobe 1 (qa high) is not closed within the sweep: extend vin to the rails")
-        if not np.any(d[cs < cm] >= -EPS):
+        if not np.any(d[cs < c2] >= -EPS):
             raise MeasError("lobe 2 (qb high) is not closed within the sweep: extend vin to the rails")
+        if len(meta) > 1:
+            print("%s: note: the curves cross %d times; each lobe is taken beside its data state"
+                  % (PROG, 2 * len(meta) + 1), file=sys.stderr, flush=True)
     else:
         if np.all(sign > 0) or np.all(sign < 0):
             raise MeasError("the curves do not cross within the sweep")

@@ -95,6 +95,19 @@ def test_smooth_curves_agree_with_fine_grid(tmp_path):
     assert 100 < fine[1]["read_snm_mv"] < 600
 
 
+# tests/cases/snm_five_crossings.txt is the noise-margin bench's butterfly of a bitcell whose pull-up
+# gates sit on their own drains (the planted fault bitcell_pullup_gate, tt, 1.08 V, -40 C, every
+# second row kept). Both halves have a gain near one, so the curves nearly coincide and cross five
+# times; between the crossings they stay within 0.42 mV of each other along every diagonal, so the
+# lobes beside the two data states are below 1 mV.
+def test_five_crossings_take_the_lobes_beside_the_data_states():
+    rc, figs, err = snm(ROOT / "tests" / "cases" / "snm_five_crossings.txt")
+    assert rc == 0, err
+    assert "cross 5 times" in err
+    assert 0 < figs["read_snm_mv"] < 1.0
+    assert figs["snm_lobe1_mv"] == pytest.approx(figs["snm_lobe2_mv"], abs=0.05)
+
+
 @pytest.mark.parametrize("case", ["missing", "no_qb", "garbled", "nan", "short", "rising",
                                   "open_lobe", "empty", "repeated_scale"])
 def test_bad_input_fails(tmp_path, case):

@@ -9,25 +9,29 @@ positive feedback, a latch and an output buffer turn it into logic levels. The t
 1.26 ns access time current-mode sense amplifier design for SRAMs" (Wang, Tseng, Li and Hu),
 sections 2.1 and 2.2, here in PMOS with the loop gain set below one by a bleed current.
 
-Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`spice/`); the controller
-is SystemVerilog (`rtl/altsen_ctrl.sv`) synthesised by Yosys onto sg13g2_stdcell, and its gate
-netlist runs on the kit cells' transistors in every whole-macro bench. One column group (precharge
-x4, column mux, sense amplifier and restore stage) is drawn from the kit's PCells by
-`layout/colgroup.py`; it is DRC and LVS clean, and every macro bench simulates its extraction.
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices (`spice/`). The controller
+is SystemVerilog (`rtl/altsen_ctrl.sv`), placed and routed on sg13g2_stdcell by the kit's stock
+OpenROAD flow, and its routed gate netlist runs on the kit cells' transistors, with its wire
+capacitance, in every whole-macro bench. One column group (precharge x4, column mux, sense amplifier
+and restore stage) is drawn from the kit's PCells by `layout/colgroup.py`; it is DRC and LVS clean,
+and every macro bench simulates its extraction. A real-number SystemVerilog model
+(`model/altsen_model.sv`) takes its parameters from block benches at each corner and runs the
+patterns that stay off the transistor benches. The user guide is the datasheet,
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
  CLK A[5:0] D[3:0] WE
- +-v----v-----v-----v--------------------------------------+
- | altsen_ctrl (sg13g2_stdcell gate netlist, on transistors) |
- | input latches, decoders, kept timing chain, WL drivers    |
- +--+-------------------+-------------------------+---------+
+ +-v----v-----v-----v-----------------------------------------+
+ | altsen_ctrl (routed sg13g2_stdcell netlist, on transistors)|
+ | input latches, predecoders, kept timing chain, WL drivers  |
+ +--+-------------------+-------------------------+-----------+
     | WL[15:0]          | PCHB CLMPB CS CSB SE LAT | WD[i] WDB[i]
  +--v----------------+  |                          |
  | array 16 x 16     |  |                          |
  +--------+----------+  |                          |
           | BL/BLB, 4 columns a bit                |
- +--------v--------------v------------------+      |
- | colgroup x4 (the drawn core)          |      |
+ +--------v--------------v-------------------+      |
+ | colgroup x4 (the drawn core)              |      |
  | precharge x4 -> colmux4 -> DL/DLB <-------+------+ wdrv x4
  |   csa -> SO/SOB -> restore (LAT) -> Q[i]  |
  +-------------------------------------------+
@@ -35,53 +39,62 @@ x4, column mux, sense amplifier and restore stage) is drawn from the kit's PCell
 
 ## Results
 
-Figures from the CI run: `.ci/run` in a fresh clone of d2990ec with an empty HOME, 2026-12-24,
-35 min 41 s on 8 cores, exit 0. `signoff run signoff/colgroup.toml` ended SIGNOFF PASS and
-`signoff run signoff/altsen.toml` SIGNOFF OPEN, with exactly the rows of `signoff/pending` open.
-"Extracted" is the whole macro with the drawn column group's extraction, as CI judges it.
-"Schematic" is the same bench with the blocks' schematics and their wire estimates, from a
-`signoff sim` run before the core was drawn.
+Figures from the CI run: `.ci/run` in a fresh clone of 0d14b71 with an empty HOME, 2026-12-24,
+36 min 39 s on 8 cores. `signoff run signoff/colgroup.toml` ended SIGNOFF PASS. Every row of
+`signoff run signoff/altsen.toml` was met, but that run ended SIGNOFF FAIL on one planted fault
+(bitcell_pullup_gate) that the noise-margin script could not measure; the script was fixed after
+the run (design notes, Bitcell); the final CI run is recorded below.
 
-| Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| Read access, extracted (at most 3.0 ns; stretch 2.0 ns at tt) | 2.119 | **3.638, missed** | 1.597 | 2.969 | 2.633 |
-| Read access, schematic with wire estimates | 1.368 | 2.254 | 1.031 | 1.860 | 1.672 |
-| Checkerboard and walking-address words, wrong bits, extracted (0) | 0 | 0 | 0 | 0 | 0 |
-| Read disturb, cells changed, extracted (0) | 0 | 0 | 0 | 0 | 0 |
-| Read SNM at 1.08 V, -40 C / 105 C, schematic (at least 100 mV) | 249 / 216 | 260 / 235 | 238 / 198 | 272 / 242 | 227 / 190 |
-| Sense-amplifier step overshoot, up and back down, extracted (at most 5%) | 0 | 0 | 0 | 0 | 0 |
-| Sense offset sigma over cell current, 40 fixed seeds, extracted (at most 0.1) | | 0.0750 | | | |
-| Power, alternating writes and reads, extracted (at most 2.0 mW) | 1.591 | | | | |
-| Standby leakage a bit, extracted (at most 10 nA) | | | **12.82, missed** | | |
-| Model against transistors; controller bench, reset, flow | not built yet (pending) | | | | |
+"Extracted" is the whole macro on transistors with the drawn column group's extraction and the
+controller's routed netlist, as CI judges it (the sign-off's table says "on the schematic" because
+the array and the write drivers are not drawn). "Schematic" is the access bench with every block from
+its schematic and its wire estimates (`make access-schematic` on 0d14b71). "Model" is the
+real-number model in Icarus with that corner's block figures, in the CI run. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has the plots and the model's parameters.
+
+| Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
+|---|---|---|---|---|---|---|
+| Read access (at most 3.0 ns; stretch 2.0 ns at tt) | 1.489 | 2.469 | 1.132 | 2.039 | 1.821 | extracted |
+| Read access, schematic with wire estimates | 1.287 | 2.102 | 0.981 | 1.726 | 1.586 | schematic |
+| Read access, model | 1.439 | 2.383 | 1.094 | 1.963 | 1.767 | model |
+| Checkerboard and walking-address words, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Read disturb, cells changed (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Read SNM at 1.08 V, -40 C / 105 C (at least 100 mV) | 241 / 193 | 264 / 224 | 218 / 162 | 262 / 218 | 221 / 168 | schematic bitcell |
+| Sense step overshoot, up and back down (at most 5%) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Sense offset sigma over cell current, 40 fixed seeds (at most 0.1) | | 0.0767 | | | | extracted |
+| Power, alternating writes and reads (at most 2.0 mW) | 1.522 | | | | | extracted |
+| Standby leakage a bit (at most 10 nA) | | | 9.43 | | | extracted |
+| Model against transistors on access (at most 10%) | 3.3 | | | | | model, extracted |
+| Model, inverse checkerboard and March C-, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | model |
+| Controller bench failures, RTL and routed netlist (0) | 0 | | | | | Icarus |
+| Controller reset, outputs unknown (0) | 0 | | | | | Icarus |
+| Controller flow violations (0) | 0 | | | | | OpenROAD |
+| Controller setup / hold slack, worst of slow and fast (at least 0 ns) | 0.0572 / 2.8824 | | | | | OpenSTA, routed |
 
 Access is CLK to the last 50% crossing of Q into one sg13g2_dfrbp_1 D input and 20 fF of wire,
-over eight reads with opposite data back to back. Every read was right at every corner, and at
-ff, 1.32 V, -40 C (1.362 ns, extracted, `signoff sim`). With 10 fixed mismatch seeds at ss_cold
-(`make access-mismatch`, extracted) every read was right and access ranged from 3.608 to 4.173 ns.
-Standby leakage splits into the controller 1.113 uA, the bitcells 0.769 uA and the column circuits
-1.400 uA. The drawn core measures 4963 um2 with 544 fF of wiring. It has zero DRC errors and an LVS
-match of 75 devices and 25 ports. The kit rules LU.b and wide-line spacing, measured on it by
-`layout/rules.py`, show zero violations. Both planted faults were caught in the same run: the
-bitcell fault by read_snm and the layout fault by LVS. The pytest suite passed 122 tests.
+over eight reads with opposite data back to back; every read was right at every corner. Standby
+leakage splits into the controller 1.150 uA, the bitcells 0.555 uA and the column circuits
+0.710 uA. The controller's flow gave setup slacks of 0.0572 ns (slow) and 0.3287 ns (fast) and hold
+slacks of 2.8824 and 3.5362 ns; its bench made 1344 reads and 1344 writes in each of four runs. The
+drawn core measures 132.3 x 30.3 um (4004 um2) with 288 fF of wiring, has zero DRC errors and an
+LVS match, and shows zero violations of the kit rules LU.b and wide-line spacing (`layout/rules.py`).
+The planted faults caught in the CI run: the layout fault quad_gate_via by LVS, the logic fault
+ctrl_lat_without_clk by controller_bench (5376 failures) and the circuit fault
+bitcell_access_length by sense_offset (0.175). The pytest suite passed 198 tests.
 
 ![Drawn column group](doc/colgroup_layout.png)
 
-Why the extracted access misses: the drawn core routes every net on one Metal4 channel, which puts
-58 fF on SO and DL and 32 to 36 fF on the restore's inner nodes against estimates of 1 to 5 fF.
-`signoff/pending` has the row with its attempt and the next step; `doc/design-notes.md` has the
-sensing path's second cut and its waveforms at ss_cold.
-
 ## Two commands on a fresh machine
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, KLayout and the sign-off
-command `signoff`, a tool that the project needs and does not contain (`signoff help` tells what it
-checks). Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means
-that everything that failed is on the pending list, `signoff/pending`.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout and the sign-off command
+`signoff`, a tool that the project needs and does not contain (`signoff help` tells what it checks).
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
+everything that failed is on the pending list, `signoff/pending`.
 
-Run the macro at the typical corner. It builds the controller and the drawn core, writes two words,
-reads them eight times and prints the access time, the wrong bits read and the timing chain's
-margins (3 min 19 s and 2.119 ns, extracted, in a fresh clone of 56ad966):
+Run the macro at the typical corner. It builds the controller through the flow and the drawn core,
+writes two words, reads them eight times and prints the access time, the wrong bits read and the
+timing chain's margins (3 min 25 s and 1.489 ns, extracted, in a fresh clone of 0d14b71):
 
     make typical
 
@@ -92,7 +105,9 @@ then runs `signoff run` whole on `signoff/colgroup.toml` and `signoff/altsen.tom
     make check
 
 `.ci/run` also installs make if it is missing, checks the tools above and prints `signoff/pending`.
-Outside CI, `make access-mismatch` runs the access bench at ss_cold with 10 fixed mismatch seeds.
+Outside CI, `make access-mismatch` runs the access bench at ss_cold with 10 fixed mismatch seeds,
+`make access-schematic` the access bench on the schematic at every corner, and `make datasheet`
+draws the datasheet's plots from those runs.
 
 ## Files
 
@@ -101,14 +116,21 @@ Outside CI, `make access-mismatch` runs the access bench at ss_cold with 10 fixe
 - `layout/colgroup.py`: the drawn core from the kit's PCells (`make layout`), its picture
   (`layout/colgroup_png.py`, `make layout-png`), and `layout/rules.py`, the LU.b and wide-line
   spacing measurement.
-- `rtl/altsen_ctrl.sv`: the controller with its kept timing chain; `flow/synth.tcl` (Yosys) and
-  `flow/ctrl_spice.py`, the generator of its SPICE level (`make ctrl` writes build/ctrl/).
+- `rtl/altsen_ctrl.sv`: the controller with its kept timing chain and predecoders. `flow/ctrl_flow.sh`
+  runs the kit's stock OpenROAD flow on it with the settings in `flow/orfs/`, `flow/ctrl_reports.py`
+  reads its reports, and `flow/ctrl_spice.py` writes the routed netlist's SPICE level (`make ctrl`
+  writes build/ctrl/); `flow/synth.tcl` is the Yosys-only netlist for comparison.
 - `benches/`: plain ngspice decks. The whole-macro decks (access, checkerboard, power, leakage) are
   written by `benches/make_decks.py` and committed; sa_offset, sa_step, snm and csa_op are
   hand-written and share the group fixture benches/group.sp; ctrl_chain.sp runs the controller alone.
+  `benches/ctrl_sim/` is the controller's self-checking Icarus bench and reset test.
+- `model/`: the real-number model (`altsen_model.sv`, its core and parameter modules and testbench),
+  `characterise.py`, the `model` command bench that runs the block decks in `model/decks/` at a
+  corner and then the model, and `typical.params`, the typical parameters that ctrl_sim uses.
 - `meas/`: Python measurements of access, offset and noise margin, with known-answer tests in
   `tests/`; `tests/cases/` holds the test inputs written here and `tests/faults/` the planted faults.
 - `signoff/`: `altsen.toml` (the macro, kind models) and `colgroup.toml` (the drawn core, kind
   analog), each with an exact copy of its locked limits, and `pending`.
-- `doc/design-notes.md` (each design failure met, its cause and fix) and `doc/design_review.rst` (the
-  review findings, their fixes and the runs that cover them).
+- `doc/datasheet.md` (the user guide, with plots in `doc/img/` from `doc/datasheet_plots.py`),
+  `doc/design-notes.md` (each design failure met, its cause and fix) and `doc/design_review.rst`
+  (the review findings, their fixes and the runs that cover them).

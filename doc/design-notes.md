@@ -579,6 +579,20 @@ parameters against the equation worked by hand, errors from an offset over the s
 decision after LAT, a missing or garbled parameter file, and the sense figures of synthetic
 waveforms.
 
+Results in the CI run of 0d14b71 (extracted core, routed controller). The transistor column is
+the access bench of the same run, the schematic column `make access-schematic` on 0d14b71:
+
+| Corner | Model access (ns) | With a 3-sigma offset (ns) | Extracted (ns) | Schematic (ns) | Model less extracted | Pattern errors |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 1.439 | 1.541 | 1.489 | 1.287 | -3.3% | 0 |
+| ss_cold | 2.383 | 2.530 | 2.469 | 2.102 | -3.5% | 0 |
+| ff_hot | 1.094 | 1.248 | 1.132 | 0.981 | -3.3% | 0 |
+| sf_hot | 1.963 | 2.275 | 2.039 | 1.726 | -3.7% | 0 |
+| fs_cold | 1.767 | 1.845 | 1.821 | 1.586 | -3.0% | 0 |
+
+At tt the bench's own transistor run gave 1.4885 ns and access_error_pct = 3.325. The model reads
+a little early at every corner, by 38 to 86 ps; where the difference arises was not traced.
+
 Design failures met, each with its cause and fix:
 - The sense deck ended at 40 ns, 0.9 ns after its last LAT edge, and at ss_cold Q had not yet
   risen (the bench stopped with an error). The deck now runs to 44 ns.
@@ -611,6 +625,17 @@ access and pull-down devices is shared, uncontacted (0.20 um long), and split be
 current with the bitlines 40 mV below VDD (hand runs, schematic): 61 uA at tt, 33 uA at ss_cold,
 50 uA at fs_cold, 86 uA at ff_hot.
 
+Failure met in the CI run of 0d14b71: the planted fault bitcell_pullup_gate (each pull-up's gate on
+its own drain) was not caught. Its butterflies at tt, ss_cold 105 C and ff_hot -40 C crossed five
+times, and `meas.snm` stopped with "not a butterfly of two lobes", so read_snm had no value there and
+the row errored instead of failing. Cause: with a gain near one in each half the two curves nearly
+coincide, and along the diagonals they part by at most 0.42 mV between five crossings (three
+stable states, two metastable). Fix: `meas.snm` now measures such a butterfly. The data states are
+the outermost two stable crossings, and each lobe is the one beside its data state, bounded by the
+nearest metastable crossing; it prints a note when the curves cross more than three times. On that
+run's curves the faulty cell then gives 0.32 mV at tt, -40 C and at most 29.3 mV anywhere, and
+the good cell's ten margins of the same run are unchanged. The known-answer test uses the tt,
+-40 C butterfly as `tests/cases/snm_five_crossings.txt`.
 ## Sensing path
 
 Blocks: `spice/precharge.sp`, `spice/colmux4.sp`, `spice/csa.sp`, `spice/restore.sp`; benches
