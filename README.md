@@ -39,11 +39,14 @@ patterns that stay off the transistor benches. The user guide is the datasheet,
 
 ## Results
 
-Figures from the CI run: `.ci/run` in a fresh clone of 0d14b71 with an empty HOME, 2026-12-24,
-36 min 39 s on 8 cores. `signoff run signoff/colgroup.toml` ended SIGNOFF PASS. Every row of
-`signoff run signoff/altsen.toml` was met, but that run ended SIGNOFF FAIL on one planted fault
-(bitcell_pullup_gate) that the noise-margin script could not measure; the script was fixed after
-the run (design notes, Bitcell); the final CI run is recorded below.
+Figures from the CI runs, `.ci/run` in a fresh clone with an empty HOME on 8 cores, 2026-12-24.
+The last, of 3d6cec7, took 37 min 56 s and exited 0: `signoff run signoff/colgroup.toml` and
+`signoff run signoff/altsen.toml` both ended SIGNOFF PASS, and `signoff/pending` holds only the
+replica bitline of a later release. Its parts took: the controller flow 47 s, pytest 25 s (199
+tests), the layout rules 0.1 s, colgroup's sign-off 84 s of benches, and altsen's 1723 s of benches
+and 387 s of planted faults. Every CI figure below came out the same in it as in the run before, of
+0d14b71, which ended SIGNOFF FAIL on one planted fault (bitcell_pullup_gate) that the noise-margin
+script could not measure; the script was fixed between the two (design notes, Bitcell).
 
 "Extracted" is the whole macro on transistors with the drawn column group's extraction and the
 controller's routed netlist, as CI judges it (the sign-off's table says "on the schematic" because
@@ -78,9 +81,10 @@ leakage splits into the controller 1.150 uA, the bitcells 0.555 uA and the colum
 slacks of 2.8824 and 3.5362 ns; its bench made 1344 reads and 1344 writes in each of four runs. The
 drawn core measures 132.3 x 30.3 um (4004 um2) with 288 fF of wiring, has zero DRC errors and an
 LVS match, and shows zero violations of the kit rules LU.b and wide-line spacing (`layout/rules.py`).
-The planted faults caught in the CI run: the layout fault quad_gate_via by LVS, the logic fault
-ctrl_lat_without_clk by controller_bench (5376 failures) and the circuit fault
-bitcell_access_length by sense_offset (0.175). The pytest suite passed 198 tests.
+The planted faults caught in the last CI run: the layout fault quad_gate_via by LVS, the logic
+fault ctrl_lat_without_clk by controller_bench (5376 failures), the circuit fault
+bitcell_access_length by sense_offset (0.175) and the circuit fault bitcell_pullup_gate by read_snm
+(0 to 29.3 mV).
 
 ![Drawn column group](doc/colgroup_layout.png)
 

@@ -15,6 +15,7 @@ Every figure below names its source and its run:
   transistors with the flow's wire capacitance, and the array, write drivers and levels from their
   schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 0d14b71
   (2026-12-24), which runs `signoff run signoff/altsen.toml`; its `spec/values.csv` is the source.
+  The last CI run, of 3d6cec7, gave every CI figure of this guide again, unchanged.
   The sign-off's own table calls these rows "met on the schematic", because the array, the write
   drivers and the controller's cells are not drawn; the column group in them is its extraction.
 - **Schematic**: the same benches with every block from its schematic and its wire estimates.
@@ -61,7 +62,7 @@ register and latch at X and finds no output unknown after one CLK-low phase (ctr
 | Clock period | 8.0 | | ns | specification (125 MHz) |
 | CLK high time | 4.0 | | ns | the read completes in the high phase (access below) |
 | CLK low time | 4.0 | | ns | precharge of the bitlines and data lines |
-| Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench's windowed reads hold inputs only from 0.5 ns before to 0.1 ns after CLK, every read right at every corner |
+| Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench's windowed reads hold their inputs only from 0.5 ns before to 0.1 ns after CLK, and every read was right at every corner; ctrl_sim holds the inputs of its reads and writes in the same window (logic level) |
 | Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup |
 | CLK rise to Q valid (read access) | | 2.469 | ns | extracted, worst corner (ss_cold); per corner below |
 | CLK rise to first Q change (output hold) | 1.016 | | ns | extracted, earliest corner; per corner below |
@@ -119,7 +120,7 @@ The controller's figures come from the CI run's command benches:
 | Extracted (CI run) | 1.489 | **2.469** | 1.132 | 2.039 | 1.821 |
 | Model (CI run, bench `model`) | 1.439 | 2.383 | 1.094 | 1.963 | 1.767 |
 
-The drawn core's wiring (288 fF in the column group) costs 0.2 to 0.4 ns over the schematic. Every
+The drawn core's wiring (288 fF in the column group) costs 0.15 to 0.37 ns over the schematic. Every
 read was right on both at every corner.
 
 ## Read stability
@@ -136,7 +137,10 @@ plot shows the worst case and tt at 105 C.
 
 The sense offset is the input-referred current offset of one column group's whole sensing path
 (clamps, mux, sense amplifier and restore) under mismatch, 40 fixed seeds at ss_cold, divided by the
-cell read current of the same run (extracted core, CI run).
+cell read current of the same run (extracted core, CI run). The specification holds it at
+ss_cold only. The model bench's own 40 samples at the other corners give 0.087 (tt), 0.128 (ff_hot),
+0.148 (sf_hot) and 0.064 (fs_cold), and with an offset of 3 sigma against every read the model still
+reads every pattern right at every corner.
 
 ![SO - SOB after SE, reads of 0 and 1 at tt](img/step_response.png)
 
@@ -161,7 +165,7 @@ takes the mean supply current over the last 20 ns of a 1 us low phase (extracted
 `model/altsen_model.sv` computes a read as the sum of named delays: CLK to WL and SE from the
 controller chain bench, SO - SOB from the cell current and the sensing path's transresistance r_t and
 time constant tau, the decision once the integral of SO - SOB reaches w_need (what the restore
-needs, past the offset), and LAT and the output stage from the restore bench. A read whose signal
+needs, past the offset), and LAT and the output stage, all from the sensing path's deck. A read whose signal
 does not clear the offset, or that decides after LAT closes, returns X or the wrong value.
 Parameters per corner (CI run, bench `model`; each from its block bench at that corner):
 
