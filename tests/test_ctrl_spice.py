@@ -8,7 +8,109 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GEN = ROOT / "flow" / "ctrl_spice.py"
 CASE = ROOT / "tests" / "cases" / "ctrl_tiny.v"
-SPEF = ROOT / "tests" / "cases" / "ctrl_tiny.spef"
+# The wire capacitance of tests/cases/ctrl_tiny.v in the format of the flow's SPEF, hand-written;
+# each test writes it to a temporary file.
+SPEF_TEXT = r"""*SPEF "ieee 1481-1999"
+*DESIGN "tiny"
+*DATE "hand-written test case"
+*VENDOR "The OpenROAD Project"
+*PROGRAM "OpenROAD"
+*VERSION "26Q2"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 A
+*2 B
+*3 Y
+*4 Z[0]
+*5 Z[1]
+*6 n1
+*7 g\[0\]\.n2
+*8 u1
+*9 u2
+*10 g\[0\]\.u3
+
+*PORTS
+*1 I
+*2 I
+*3 O
+*4 O
+*5 O
+
+*D_NET *1 0.001
+*CONN
+*P *1 I
+*I *8:A I *D sg13g2_nand2_1
+*CAP
+1 *1 0.0004
+2 *8:A 0.0006
+*RES
+1 *1 *8:A 12.5
+*END
+
+*D_NET *2 0.0015
+*CONN
+*P *2 I
+*I *8:B I *D sg13g2_nand2_1
+*CAP
+1 *2 0.0015
+*RES
+1 *2 *8:B 10.0
+*END
+
+*D_NET *3 0.002
+*CONN
+*P *3 O
+*I *9:Y O *D sg13g2_inv_1
+*CAP
+1 *3 0.002
+*RES
+1 *9:Y *3 20.0
+*END
+
+*D_NET *4 0.0005
+*CONN
+*P *4 O
+*CAP
+1 *4 0.0005
+*END
+
+*D_NET *5 0.0007
+*CONN
+*P *5 O
+*CAP
+1 *5 0.0007
+*END
+
+*D_NET *6 0.003
+*CONN
+*I *8:Y O *D sg13g2_nand2_1
+*I *9:A I *D sg13g2_inv_1
+*I *10:A I *D sg13g2_buf_1
+*CAP
+1 *8:Y 0.001
+2 *9:A 0.0005
+3 *8:Y *7 0.0015
+*RES
+1 *8:Y *9:A 30.0
+2 *8:Y *10:A 25.0
+*END
+
+*D_NET *7 0.0027
+*CONN
+*I *10:X O *D sg13g2_buf_1
+*CAP
+1 *10:X 0.0012
+2 *10:X *6 0.0015
+*END
+"""
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -82,7 +184,7 @@ def run_spef(tmp_path, spef_text, netlist_text=None):
 
 def test_spef_wire_capacitance(tmp_path):
     # each net's *D_NET total, coupling included, in pF; the bus bit and escaped name map too
-    p, sp = run_spef(tmp_path, SPEF.read_text())
+    p, sp = run_spef(tmp_path, SPEF_TEXT)
     assert p.returncode == 0, p.stderr
     lines = sp.splitlines()
     for line in ("XCW_A A VSS cparasitic c=1.0000f", "XCW_B B VSS cparasitic c=1.5000f",
@@ -96,19 +198,19 @@ def test_spef_wire_capacitance(tmp_path):
 
 
 def test_spef_units(tmp_path):
-    p, sp = run_spef(tmp_path, SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    p, sp = run_spef(tmp_path, SPEF_TEXT.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     assert p.returncode == 0, p.stderr
     assert "XCW_n1 n1 VSS cparasitic c=0.0030f" in sp.splitlines()
 
 
 def test_spef_unknown_net_fails(tmp_path):
-    text = SPEF.read_text().replace("*7 g\\[0\\]\\.n2", "*7 g\\[0\\]\\.n3")
+    text = SPEF_TEXT.replace("*7 g\\[0\\]\\.n2", "*7 g\\[0\\]\\.n3")
     p, _ = run_spef(tmp_path, text)
     assert p.returncode != 0 and "not a net of the netlist" in p.stderr
 
 
 def test_spef_missing_net_fails(tmp_path):
-    text = SPEF.read_text()
+    text = SPEF_TEXT
     start = text.index("*D_NET *6 ")
     text = text[:start] + text[text.index("*END", start) + 4:]
     p, _ = run_spef(tmp_path, text)
@@ -116,9 +218,9 @@ def test_spef_missing_net_fails(tmp_path):
 
 
 def test_spef_garbled_fails(tmp_path):
-    for bad in (SPEF.read_text().replace("*D_NET *6 0.003", "*D_NET *6 0.0o3"),
-                SPEF.read_text().replace("*C_UNIT 1 PF\n", ""),
-                SPEF.read_text().replace("*D_NET *6 0.003", "*D_NET *16 0.003"),
+    for bad in (SPEF_TEXT.replace("*D_NET *6 0.003", "*D_NET *6 0.0o3"),
+                SPEF_TEXT.replace("*C_UNIT 1 PF\n", ""),
+                SPEF_TEXT.replace("*D_NET *6 0.003", "*D_NET *16 0.003"),
                 ""):
         p, _ = run_spef(tmp_path, bad)
         assert p.returncode != 0, bad[:60]
