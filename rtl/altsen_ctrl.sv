@@ -58,8 +58,8 @@ module altsen_ctrl (
   // ---------------------------------------------------------------- row predecoder
   // Two one-hot predecoders of two bits each, then one nand2_1 a row. Each latched bit drives
   // four size-1 gates and each predecoded line four nand2_1 inputs, so the flow needs no fanout
-  // buffers; a synthesised 4-to-16 decoder gave each bit 16 loads and the flow nine buffers,
-  // about 120 nA of standby current at ff_hot.
+  // buffers. With a synthesised 4-to-16 decoder the flow put nine buffers on the latched row
+  // bits, which drew 120 nA in standby at ff_hot.
   logic [3:0] pa;            // one-hot: Al[3:2]
   logic [3:0] pb;            // one-hot: Al[5:4]
   logic [15:0] rowb;         // one-cold: Al[5:2]

@@ -79,8 +79,9 @@ over eight reads with opposite data back to back; every read was right at every 
 leakage splits into the controller 1.150 uA, the bitcells 0.555 uA and the column circuits
 0.710 uA. The controller's flow gave setup slacks of 0.0572 ns (slow) and 0.3287 ns (fast) and hold
 slacks of 2.8824 and 3.5362 ns; its bench made 1344 reads and 1344 writes in each of four runs. The
-drawn core measures 132.3 x 30.3 um (4004 um2) with 288 fF of wiring, has zero DRC errors and an
-LVS match, and shows zero violations of the kit rules LU.b and wide-line spacing (`layout/rules.py`).
+drawn core measures 132.3 x 30.3 um (4004 um2) with 288 fF of wiring (its extraction, design notes,
+Drawn core, attempt 3). It has zero DRC errors and an LVS match, and shows zero violations of the
+kit rules LU.b and wide-line spacing (`layout/rules.py`).
 The planted faults caught in the last CI run: the layout fault quad_gate_via by LVS, the logic
 fault ctrl_lat_without_clk by controller_bench (5376 failures), the circuit fault
 bitcell_access_length by sense_offset (0.175) and the circuit fault bitcell_pullup_gate by read_snm

@@ -120,7 +120,8 @@ The controller's figures come from the CI run's command benches:
 | Extracted (CI run) | 1.489 | **2.469** | 1.132 | 2.039 | 1.821 |
 | Model (CI run, bench `model`) | 1.439 | 2.383 | 1.094 | 1.963 | 1.767 |
 
-The drawn core's wiring (288 fF in the column group) costs 0.15 to 0.37 ns over the schematic. Every
+The drawn core's wiring (288 fF in the column group's extraction, design notes, Drawn core,
+attempt 3) costs 0.15 to 0.37 ns over the schematic. Every
 read was right on both at every corner.
 
 ## Read stability
@@ -194,7 +195,7 @@ Parameters per corner (CI run, bench `model`; each from its block bench at that 
 ![Drawn column group](colgroup_layout.png)
 
 One column group (precharge x4, 4:1 column mux, sense amplifier and restore stage) is drawn from the
-kit's PCells by `layout/colgroup.py`: 132.3 x 30.3 um (4004 um2), DRC clean with the kit's deck and
+kit's PCells by `layout/colgroup.py`: 132.3 x 30.3 um (4004 um2, `make layout` in the CI run), DRC clean with the kit's deck and
 LVS clean against its schematic (CI run, `signoff run signoff/colgroup.toml`). The four
 cross-coupled sense PMOS sit in a common-centroid quad. The array, the write drivers and the
 controller are not drawn in this release; the controller's routed layout exists only inside the flow.

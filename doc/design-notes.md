@@ -899,11 +899,12 @@ and the 9 buffers that the flow had put on the latched row address 120 nA. Two c
   `nor2b_1` and `and2_1`) and one `nand2_1` a row, all kept, so each latched bit drives four gates
   and the flow adds no buffers: 1.232 uA in the same hand bench, setup slack 0.0448 ns.
 - SE's `buf_16` became a `buf_8`: 1.150 uA (hand bench), setup slack 0.0572 ns after placement.
-The leakage bench (`signoff sim signoff/altsen.toml leakage --corner ff_hot`, extracted core) then
-gave 1.150 uA for the controller and 9.43 nA a bit, and the row is met. The access bench on the same
-tree (`signoff sim signoff/altsen.toml access --corner C`, extracted core) read every bit right in
-2.4685 ns at ss_cold and 2.0389 ns at sf_hot (2.396 and 1.978 ns with the Yosys controller and
-`buf_16`, 3.0 allowed). SE now rises in 0.401 ns (10-90%) at ss_cold and 0.316 ns at sf_hot; the
+The leakage bench (`signoff sim signoff/altsen.toml leakage --corner ff_hot`, extracted core, on
+the tree then committed as 7bf12ed) gave 1.150 uA for the controller and 9.43 nA a bit, and the row
+is met. The access bench on the same tree (`signoff sim signoff/altsen.toml access --corner C`,
+extracted core) read every bit right in 2.4685 ns at ss_cold and 2.0389 ns at sf_hot, against 2.396
+and 1.978 ns with the Yosys controller and its `buf_16` (Drawn core, attempt 3) and 3.0 allowed.
+The CI runs of 0d14b71 and 3d6cec7 gave the same figures. SE now rises in 0.401 ns (10-90%) at ss_cold and 0.316 ns at sf_hot; the
 offset bench holds SE high and does not see this edge, and the reads stay right.
 
 
