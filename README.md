@@ -40,12 +40,12 @@ patterns that stay off the transistor benches. The user guide is the datasheet,
 ## Results
 
 Figures from the CI runs, `.ci/run` in a fresh clone with an empty HOME on 8 cores, 2026-12-24.
-The last, of 3d6cec7, took 37 min 56 s and exited 0: `signoff run signoff/colgroup.toml` and
+The last, of 9585c53, took 38 min 44 s and exited 0: `signoff run signoff/colgroup.toml` and
 `signoff run signoff/altsen.toml` both ended SIGNOFF PASS, and `signoff/pending` holds only the
-replica bitline of a later release. Its parts took: the controller flow 47 s, pytest 25 s (199
-tests), the layout rules 0.1 s, colgroup's sign-off 84 s of benches, and altsen's 1723 s of benches
-and 387 s of planted faults. Every CI figure below came out the same in it as in the run before, of
-0d14b71, which ended SIGNOFF FAIL on one planted fault (bitcell_pullup_gate) that the noise-margin
+replica bitline of a later release. Its parts took: the controller flow 40 s, pytest 25 s (199
+tests), the layout rules 0.1 s, colgroup's sign-off 89 s of benches, and altsen's 1760 s of benches
+and 399 s of planted faults. Every CI figure below came out the same in it, and in the run of
+3d6cec7, as in the run of 0d14b71, which ended SIGNOFF FAIL on one planted fault (bitcell_pullup_gate) that the noise-margin
 script could not measure; the script was fixed between the two (design notes, Bitcell).
 
 "Extracted" is the whole macro on transistors with the drawn column group's extraction and the

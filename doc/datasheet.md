@@ -15,7 +15,7 @@ Every figure below names its source and its run:
   transistors with the flow's wire capacitance, and the array, write drivers and levels from their
   schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 0d14b71
   (2026-12-24), which runs `signoff run signoff/altsen.toml`; its `spec/values.csv` is the source.
-  The last CI run, of 3d6cec7, gave every CI figure of this guide again, unchanged.
+  The later CI runs, of 3d6cec7 and 9585c53, gave every CI figure of this guide again, unchanged.
   The sign-off's own table calls these rows "met on the schematic", because the array, the write
   drivers and the controller's cells are not drawn; the column group in them is its extraction.
 - **Schematic**: the same benches with every block from its schematic and its wire estimates.
