@@ -8,11 +8,15 @@ set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports CLK]
 # delays are real from the first step on.
 set_propagated_clock [all_clocks]
 
-# Inputs change at the falling edge and are stable from 0.5 ns before the rise
+# Inputs are stable from 0.5 ns before the rise to 0.1 ns after it
 set inputs [get_ports {A[*] D[*] WE}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
-set_input_delay -clock CLK -clock_fall -max 3.5 $inputs
-set_input_delay -clock CLK -clock_fall -min 0.0 $inputs
+set_input_delay -clock CLK -max 7.5 $inputs
+set_input_delay -clock CLK -min 0.1 $inputs
+
+# The input latches close when CLK rises, through pin A of u_lg. dC rises later into a NOR whose
+# output is already low, so its arc would time the closing about 1 ns late and hide the hold.
+set_disable_timing -from B -to Y [get_cells u_lg]
 
 # Array loads, gates and estimated wire (pF)
 set_load 0.020 [get_ports {WL[*]}]

@@ -17,7 +17,9 @@ foreach corner $::env(CORNERS) {
 }
 puts "corners.tcl: $report"
 
-# Write the routed netlist's delays for gate-level simulation
+# Write the routed netlist's delays for gate-level simulation. The constraints disable the
+# latch gate's dC arc for the hold check; enable it again, because it opens the latches.
+unset_disable_timing -from B -to Y [get_cells u_lg]
 foreach corner $::env(CORNERS) {
   write_sdf -scene $corner -divider . $::env(RESULTS_DIR)/6_final_$corner.sdf
 }
