@@ -13,6 +13,9 @@ HOLD = 0.1        # ns: and this long after it at the macro's pins; no longer th
                   # clock can drive it
 BUFFER_SKEW = 0.006  # ns: the slowest input buffer (buf_1) less the CLK buffer (buf_8), 50% to 50%
 WORDS = 64
+# Pins held in standby by the leakage bench: every one high, the idle state that leaks most (a sweep
+# of the routed controller's 2048 idle states at ff, 1.32 V, 105 C, benches/ctrl_leak_states.sp)
+STANDBY = (63, 15, 1)
 
 
 def rise(k):
@@ -33,9 +36,10 @@ def bits(value, n):
 class Stimulus:
     """The macro's inputs, cycle by cycle; each cycle is (kind, word, data) with kind 'w' or 'r'."""
 
-    def __init__(self, cycles, windowed=()):
+    def __init__(self, cycles, windowed=(), standby=None):
         self.cycles = cycles
         self.windowed = set(windowed)
+        self.standby = standby
 
     def end(self):
         return rise(len(self.cycles)) + 2.0
@@ -62,6 +66,10 @@ class Stimulus:
                 put(rise(k) + HOLD - BUFFER_SKEW, *junk)
             else:
                 put(max(0.0, rise(k) - PERIOD / 2), word, data, we)
+
+        # Set the standby pins 1 ns after the last CLK fall
+        if self.standby is not None:
+            put(rise(len(self.cycles)) + PERIOD / 2 + 1.0, *self.standby)
         return waves
 
 
@@ -288,9 +296,9 @@ def power_deck():
 
 def leakage_deck():
     cycles = [("r", 0, 0)]
-    stim = Stimulus(cycles)
+    stim = Stimulus(cycles, standby=STANDBY)
     end = rise(1) + 1000.0
-    plan = ["one read, then CLK held low"]
+    plan = ["one read, then CLK held low with the pins in the standby state (A = %d, D = %d, WE = %d)" % STANDBY]
     lines = header("Altsen leakage bench") + drivers(stim, plan, core=True)
     lines += ["", "* cells start in the checkerboard"] + initial_cells(lambda r, c: (r + c) % 2, top="xmac")
     lines += [
