@@ -22,7 +22,7 @@ VSE SE 0 {vdd}
 VLAT LAT 0 {vdd}
 
 * probe copy for C(SO), driven at the op voltages of XG (set in the control block)
-XSP PDL PDLB VDD PSO PSOB VDD VSS csa
+XSP PDL PDLB VDD VDD PSO PSOB VDD VSS csa
 XRP PSO PSOB VDD VDD PQ VDD VSS restore
 CWPSO PSO 0 1.2f
 CWPSOB PSOB 0 1.2f

@@ -27,7 +27,8 @@ CSA = [
     ("M6",  "pmos", "SOB", "SOB", "DLB", "VDD", 3.0, 0.3, 1),
     ("M3",  "pmos", "X",   "X",   "SO",  "SO",  46.0, 0.3, 8),
     ("M4",  "pmos", "X",   "X",   "SOB", "SOB", 46.0, 0.3, 8),
-    ("MEN", "nmos", "X",   "SE",  "VSS", "VSS", 10.0, 0.13, 4),
+    ("MOFF", "nmos", "X",  "PCHB", "XE", "VSS", 12.0, 0.13, 4),
+    ("MEN", "nmos", "XE",  "SE",  "VSS", "VSS", 8.0, 0.13, 4),
     ("MEQ", "pmos", "SO",  "SE",  "SOB", "VDD", 6.0, 0.13, 2),
 ]
 RESTORE = [
@@ -71,7 +72,7 @@ INSTANCES = [(f"XP{k}", PRECHARGE, {"BL": f"BL{k}", "BLB": f"BLB{k}", "PCHB": "P
 INSTANCES += [
     ("XM", COLMUX4, {f"{p}{k}": f"{p}{k}" for p in ("BL", "BLB", "CS", "CSB") for k in range(4)}
      | {"DL": "DL", "DLB": "DLB"} | SUPPLY),
-    ("XS", CSA, {"DL": "DL", "DLB": "DLB", "SE": "SE", "SO": "SO", "SOB": "SOB"} | SUPPLY),
+    ("XS", CSA, {"DL": "DL", "DLB": "DLB", "SE": "SE", "PCHB": "PCHB", "SO": "SO", "SOB": "SOB"} | SUPPLY),
     ("XR", RESTORE, {"SO": "SO", "SOB": "SOB", "SE": "SE", "LAT": "LAT", "Q": "Q"} | SUPPLY),
 ]
 PORTS = ("BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PCHB CLMPB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 "
@@ -93,7 +94,7 @@ SECTIONS = [
      [f"XM.PB{k}" for k in range(4)] + [f"XM.NB{k}" for k in range(4)]),
     ("quad", ["D:XS.M1.0", "XS.M1.0", "XS.M2.0", "XS.M5", "D:XS.M2.0"],
      ["D:XS.M2.1", "XS.M2.1", "XS.M1.1", "XS.M6", "D:XS.M1.1"]),
-    ("diodes", ["XS.M3.0", "XS.M4.0", "XS.MEQ"], ["XS.M4.1", "XS.M3.1", "XS.MEN"]),
+    ("diodes", ["XS.M3.0", "XS.M4.0", "XS.MEQ"], ["XS.M4.1", "XS.M3.1", "XS.MOFF", "XS.MEN"]),
     ("pair", ["D:XR.R1.0", "XR.R1.0", "XR.R2.0", "D:XR.R2.0"], ["D:XR.R2.1", "XR.R2.1", "XR.R1.1", "D:XR.R1.1"]),
     ("loads", [f"XR.{name}" for name in ("P1", "P4", "AEQ", "P3", "P2", "R3", "R4", "RT2", "SIP")],
      [f"XR.{name}" for name in ("RT1", "RT0", "N5", "N6", "N7", "SIN")]),

@@ -108,14 +108,16 @@ module altsen_ctrl (
   end
 
   // ---------------------------------------------------------------- precharge, clamps, sense
-  // PCHB = act through buf_4 into about 60 fF (16 columns of 2.5 um of precharge PMOS and wire)
+  // PCHB = act through buf_4 into about 120 fF (16 columns of 2.5 um of precharge PMOS, the four
+  // csa switches of 12 um, and wire)
   (* keep *) sg13g2_buf_4 u_pchb (.A(act), .X(PCHB));
 
-  // CLMPB = act & WEl: nand2_1 into inv_4, about 120 fF. It rises only in writes, which have the
-  // whole high phase, so the driver is sized for standby leakage.
+  // CLMPB = act & WEl: nand2_1 into inv_2, about 120 fF. It rises only in writes, which have the
+  // whole high phase, so the driver is sized for standby leakage (an inv_4 drew 18 nA more at
+  // ff_hot with CLMPB low).
   logic clmpn;
   (* keep *) sg13g2_nand2_1 u_clmpn (.A(act), .B(WEl), .Y(clmpn));
-  (* keep *) sg13g2_inv_4   u_clmpb (.A(clmpn), .Y(CLMPB));
+  (* keep *) sg13g2_inv_2   u_clmpb (.A(clmpn), .Y(CLMPB));
 
   // SE = wlen & !WEl into about 130 fF (four csa enables with their Miller charge, the restores'
   // SE inverters, tails and equalisers, and wire): nor2_2 into buf_8, whose own first stage
@@ -133,7 +135,7 @@ module altsen_ctrl (
 
   // ---------------------------------------------------------------- write data
   // WD[i] = !(rd | Dl[i] | wlenb), WDB[i] = !(rd | Dn[i] | wlenb): one nor3_1 each into about
-  // 10 fF, three off PMOS in series in standby.
+  // 20 fF (the write driver's two stacked 4 um gates and wire), three off PMOS in series in standby.
   for (genvar i = 0; i < 4; i++) begin : g_wd
     (* keep *) sg13g2_nor3_1 u_d0 (.A(rd), .B(Dl[i]), .C(wlenb), .Y(WD[i]));
     (* keep *) sg13g2_nor3_1 u_d1 (.A(rd), .B(Dn[i]), .C(wlenb), .Y(WDB[i]));

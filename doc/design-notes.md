@@ -98,7 +98,7 @@ CLK-low phase.
 | WL[r] | dA & (A[5:2] == r) | two 2-to-4 predecoders, a `nand2_1` a row, a `nor2_2` a row with wlenb (`inv_8`) |
 | CS[c], CSB[c] | A[1:0] == c, and its inverse | decoder, then `inv_1` pairs for CS and an `inv_8` for CSB (about 300 fF) |
 | PCHB | act | `nor2_1`, `inv_1`, `buf_4` |
-| CLMPB | act & WE | `nand2_1`, `inv_4` |
+| CLMPB | act & WE | `nand2_1`, `inv_2` |
 | SE | dA & !WE | `nor2_2` with wlenb, `buf_8` (about 130 fF) |
 | LAT | CLK & dB & !WE | `nand3_1` with CLK on A, `inv_2` |
 | WD[i], WDB[i] | dA & WE & !D[i], dA & WE & D[i] | a `nor3_1` each with wlenb |
