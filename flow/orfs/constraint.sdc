@@ -22,11 +22,11 @@ set_disable_timing -from B -to Y [get_cells u_lg]
 set_load 0.020 [get_ports {WL[*]}]
 set_load 0.035 [get_ports {CS[*]}]
 set_load 0.300 [get_ports {CSB[*]}]
-set_load 0.060 [get_ports PCHB]
+set_load 0.120 [get_ports PCHB]
 set_load 0.120 [get_ports CLMPB]
 set_load 0.130 [get_ports SE]
 set_load 0.020 [get_ports LAT]
-set_load 0.010 [get_ports {WD[*] WDB[*]}]
+set_load 0.020 [get_ports {WD[*] WDB[*]}]
 
 # Chain outputs settle within the half period in which they switch
 set_max_delay 4.0 -from [get_ports CLK] -to [all_outputs]
