@@ -164,8 +164,8 @@ def word_cells(word):
     return [(r, 4 * i + c) for i in range(4)]
 
 
-# Whole-macro solver settings. On the first 30 ns of the access deck at tt (schematic,
-# hand runs in a scratch folder), reltol=1e-4 with the 20 ps step cap took 192 s; reltol=1e-3, a
+# Whole-macro solver settings. On the first 30 ns of the access deck at tt (schematic, ngspice by
+# hand, recorded in commit 86eac1b), reltol=1e-4 with the 20 ps step cap took 192 s; reltol=1e-3, a
 # 0.2 ns cap and the KLU solver took 75 s, and moved the read's Q crossing by 3 ps. The initial
 # operating point, with every cell set by .ic, takes about 30 s of that at tt.
 SOLVER = ".options method=gear reltol=1e-3 klu"

@@ -146,26 +146,39 @@ def timing_plot(run, out):
     save(figure, out / "timing.png")
 
 
+def earliest_change(folder):
+    """Earliest 50% change of any Q after a CLK rising edge in one access run folder, ns."""
+    table = read(folder / "access.txt", min_rows=100)
+    t = table.data[:, 0]
+    vdd = float(table.col("clk").max())
+    edges, _ = crossings(t, table.col("clk"), vdd / 2, "rise")
+    first = []
+    for edge in edges:
+        for bit in range(4):
+            moves, _ = crossings(t, table.col(f"q{bit}"), vdd / 2)
+            moves = moves[(moves > edge) & (moves < edge + 8 * NS)]
+            if len(moves):
+                first.append(moves[0] - edge)
+    if not first:
+        raise MeasError(f"{folder}: no Q moved after any CLK edge")
+    return min(first) / NS
+
+
 def output_hold(run):
-    """{corner: earliest 50% change of any Q after a CLK rising edge, ns} from the access bench."""
+    """{corner: earliest Q change after CLK, ns} from the access bench of a whole sign-off run."""
     earliest = {}
     for corner in CORNERS:
-        table = read(bench_folder(run, "access", corner) / "access.txt", min_rows=100)
-        t = table.data[:, 0]
-        vdd = float(table.col("clk").max())
-        edges, _ = crossings(t, table.col("clk"), vdd / 2, "rise")
-        first = []
-        for edge in edges:
-            for bit in range(4):
-                moves, _ = crossings(t, table.col(f"q{bit}"), vdd / 2)
-                moves = moves[(moves > edge) & (moves < edge + 8 * NS)]
-                if len(moves):
-                    first.append(moves[0] - edge)
-        if not first:
-            raise MeasError(f"access at {corner}: no Q moved after any CLK edge")
-        earliest[corner] = min(first) / NS
+        earliest[corner] = earliest_change(bench_folder(run, "access", corner))
         say(f"earliest Q change after CLK at {corner}: {earliest[corner]:.3f} ns")
     return earliest
+
+
+def crossing_figures(run):
+    """Access and earliest Q change of every access run in a `signoff sim ... --at` folder."""
+    access = values(run, "read_access")
+    for where, value in sorted(access.items()):
+        hold = earliest_change(bench_folder(run, "access", where))
+        say(f"{where}: access {value:.4f} ns, earliest Q change after CLK {hold:.3f} ns")
 
 
 def main(argv=None):
@@ -174,7 +187,14 @@ def main(argv=None):
     parser.add_argument("--schematic", default="build/signoff/access-schematic",
                         help="folder of the access bench on the schematic at every corner")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--crossing", action="append", default=[],
+                        help="folder of a `signoff sim ... access --at` run: print its access and "
+                             "output hold and draw nothing")
     args = parser.parse_args(argv)
+    if args.crossing:
+        for run in args.crossing:
+            crossing_figures(run)
+        return 0
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
