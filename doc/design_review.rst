@@ -1,10 +1,10 @@
 Altsen design review
 ====================
 
-Each finding of the three review rounds is one row: the failing case, its severity, the fix or the
+Each finding of the four review rounds is one row: the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and its status now. R1 to R9 come from the review
-of the architecture, cases 1 to 4 from the second review of the plan, and F1 to F6 from the review
-of the first cut. Severity is *high* where a row of the specification would be missed, *medium*
+of the architecture, cases 1 to 4 from the second review of the plan, F1 to F6 from the review of
+the first cut, and G1 to G9 from the review of the first release. Severity is *high* where a row of the specification would be missed, *medium*
 where a row passes only by chance or a check would not see a fault, and *low* for margins and
 usability.
 
@@ -25,10 +25,11 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - Headroom of the quad at 1.08 V, -40 C, slow PMOS: about 20 mV of overdrive and C(SO)/gm of
        1 to 2 ns with the first budget.
      - high
-     - Clamp, mux and enable drops cut (45, 5 and 6 mV at ss_cold), long channels, M3/M4 wells on
-       their sources.
+     - Clamp, mux and enable drops cut (44, 4 and 13 mV at ss_cold; the enable's standby switch of
+       G2 took its drop from 6 to 13 mV), long channels, M3/M4 wells on their sources.
      - csa_op at ss_cold and fs_cold; read_access at every corner.
-     - Overdrive 71 mV (M1) at ss_cold. C(SO)/gm(M3) is 0.44 ns at ss_cold and 0.47 ns at fs_cold,
+     - C(SO)/gm(M3) is 0.42 ns at ss_cold and 0.47 ns at fs_cold, loop gain 0.91 (``signoff sim
+       signoff/altsen.toml csa_op --corner ss_cold --schematic`` and fs_cold, commit 03adb2a),
        over the 0.3 ns target, because the restore's input pair grew to 32 um2 for offset (F1);
        read_access is the row that judges it.
    * - R2
@@ -140,7 +141,7 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - standby_leakage at ff_hot.
      - Closed by attempts 3 and 4 (the 1 us standby window, the bitcell pull-up at L 0.25, a
        predecoded row decoder and SE's ``buf_8``): 9.43 nA a bit on the extracted core (CI run
-       of 0d14b71).
+       of 0d14b71), with the pins in the state that leaks least; in the worst state see G2.
    * - F3
      - The unselected columns' CSB closes after WD and WL rise at ff, 1.32 V, -40 C.
      - high
@@ -170,3 +171,92 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - Access bench at every corner.
      - All eight reads right at every corner and at ff, 1.32 V, -40 C, schematic and extracted.
        Closed.
+   * - G1
+     - controller_hold could not see the datasheet's 0.1 ns hold: the minimum input delay on CLK's
+       falling edge let STA take the inputs as stable until CLK fell (a 4 ns hold, slack 2.88 ns),
+       and the latches' closing was timed through dC's late arc rather than CLK.
+     - medium
+     - Inputs held 0.1 ns after the rising edge in the constraints; dC's arc into the latch gate
+       disabled for timing and enabled again for the SDF (commit 3e10924).
+     - ctrl_flow's hold slack (controller_hold) at slow and fast; Icarus with the slow SDF and the
+       window narrowed by hand; the access bench's windowed reads at every corner and at ss,
+       1.08 V, 105 C.
+     - Closed. Hold slack 0.0429 ns slow and 0.0808 ns fast, setup 0.0703 and 0.3338 ns
+       (``signoff sim signoff/altsen.toml ctrl_flow``, commit d42b003). Icarus passes with the
+       inputs held 0.098 ns and fails at 0.096 ns: 2 to 4 ps at the pins, where STA has -0.5 ps
+       before the latch's Liberty hold of -43.4 ps (design notes, Controller bench). Windowed reads
+       right at every corner and at both crossings.
+   * - G2
+     - Standby leakage was taken with A, D and WE low, the state that leaks least; in the worst
+       state it was 9.81 nA a bit, too near 10 for the replica column's 0.35 nA a bit.
+     - high
+     - A sweep of the controller's 2048 idle pin states (``benches/ctrl_leak_states.sp``) and the
+       bench held in the worst, A = 63, D = 15, WE = 1; then a switch on PCHB under each csa
+       enable, stacked write-driver pulls and CLMPB from an ``inv_2`` (design notes, Whole macro,
+       attempts 5 and 6).
+     - standby_leakage at ff_hot in the worst pin state; the datasheet states the state.
+     - Closed. 9.04 nA a bit in the worst state, extracted (``signoff sim signoff/altsen.toml
+       leakage --corner ff_hot``, commit d42b003): controller 1.228, bitcells 0.555, column
+       circuits 0.532 uA; 195.6 nA under the 9.81 of be59401, so the replica's 90 nA leaves
+       9.39 against the release's 9.5.
+   * - G3
+     - The model's control edges came from a deck of the whole macro, so a third of its tt
+       access compared the macro with itself.
+     - medium
+     - ``model/decks/chain.sp`` is now the routed controller on its own loads: four column groups
+       from the sign-off netlist, the write drivers, the read row's 16 cells with bitline wire
+       and junction estimates, the other rows' access gates and wire estimates; the parameter
+       file names each parameter's deck.
+     - model_agreement at tt; ``tests/test_model.py`` checks that the control deck includes the
+       controller alone and no level of the macro.
+     - Closed. model_agreement at tt MODEL_MOVE.
+   * - G4
+     - The n-wells of M3/M4 on SO/SOB, about 36 fF a side, are in neither the schematic nor the
+       extraction, so every access figure is optimistic.
+     - high
+     - None in this issue: the next issue adds the wells' junction from the kit's data to the
+       netlists that the benches simulate.
+     - sa_step and access at ss_cold and tt with the wells in (next issue).
+     - Open, next issue.
+   * - G5
+     - The datasheet quoted the five CI corners as the worst, while access at ss, 1.08 V, 105 C
+       is later and the output hold at ff, 1.32 V, -40 C earlier.
+     - low
+     - Access run at both crossings on the extracted core; the datasheet quotes the worst access
+       and least output hold over the corners and the crossings, each with its run.
+     - The crossings table in the design notes; the datasheet's timing table.
+     - Closed. 2.504 ns access at ss, 1.08 V, 105 C and 0.862 ns output hold at ff, 1.32 V,
+       -40 C (``signoff sim signoff/altsen.toml access --corner ss_cold --at temp=105`` and
+       ``--corner ff_hot --at temp=-40``, commit d42b003, extracted core).
+   * - G6
+     - The design notes ran to 1,100 lines and cited scratch folders as runs.
+     - low
+     - Condensed to the design's reasons and one short note a failure, each run by command and
+       commit (116545c and this issue).
+     - Reading the design notes.
+     - Closed.
+   * - G7
+     - The column group is 134.5 um wide for four columns of a cell about 2.5 um wide, so the
+       periphery can't sit under its array; about 77 um2 a bit.
+     - medium
+     - None in this release: a later release draws the bitcell and array and redraws the column
+       group at the pitch of four columns.
+     - Area figures from the drawn blocks' configurations (later release).
+     - Open, later release.
+   * - G8
+     - The offset over the cell current is 0.128 at ff_hot and 0.148 at sf_hot (model bench), so a
+       self-timed strobe must be timed against a signal of 56% of the cell current at 3 sigma.
+     - medium
+     - None in this release: the replica release takes its strobe margin with the 3-sigma offset
+       at every corner and 40 seeds at fs_cold and sf_hot.
+     - The replica block bench's margin figures (later release).
+     - Open, later release.
+   * - G9
+     - Read access under mismatch at ss_cold: 15 seeds spread from 2.42 to 2.87 ns, mean plus
+       3 sigma 2.90 ns, before the wells of G4.
+     - high
+     - None in this issue: the next issue makes the decision faster (the restore's output stage
+       and the sensing time constant) with the offset held.
+     - ``make access-mismatch`` at ss_cold and at ss, 1.08 V, 105 C with the wells in, mean plus
+       3 sigma at most 2.8 ns (next issue).
+     - Open, next issue.

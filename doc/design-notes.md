@@ -42,7 +42,9 @@ The sizes follow from these reasons:
   30 mV and the mux PMOS (32/0.13) is wide. The lost headroom costs little in moderate inversion.
 - The bleed diodes M5/M6 (W5/W1 = 0.07) set the loop gain, 1/(1 + 2 W5/W1), as a current ratio that
   holds in any inversion. M3/M4 are W1 + W5 wide for one current density a side, and their wells
-  sit on their sources to save headroom. The enable is a wide NMOS (10/0.13) for a small drop.
+  sit on their sources to save headroom. The enable (8/0.13 on SE) sits under a 12/0.13 switch on
+  PCHB, which rises before SE in a read and is low in standby, so that two off devices stand
+  between X and VSS (Whole macro, attempt 6). Together they drop 13 mV at ss_cold.
 - The restore's input pair (64/0.5, 32 um2 each) takes most of the offset budget at SO. Its PMOS
   diodes are 3.2 um2 for matching, and stage 1's gain divides both their mismatch and the second
   stage's. A first restore with a PMOS pair on small NMOS loads had far too much offset, because
@@ -155,14 +157,26 @@ violations and the worst setup and hold slack, as the borrow left where a latch 
 | POST_FINAL_REPORT_TCL | `corners.tcl` | The per-corner reports and SDF that the benches read. |
 
 `flow/orfs/constraint.sdc` gives CLK an 8 ns period from a `buf_8`, propagated, so the chain's
-delays count from the first step. Inputs come from a `buf_1`, and every output carries its array
-load and must settle within 4.0 ns. Data checks require each unselected column to close before a
+delays count from the first step. Inputs come from a `buf_1` and are held until 0.1 ns after the
+rising edge, the datasheet's window, and every output carries its array load and must settle
+within 4.0 ns. The input latches close when CLK rises through pin A of the NOR lg; dC rises about
+1 ns later into the same NOR, so its arc is disabled for timing and enabled again before the SDF is
+written, since it is the arc that opens the latches. Data checks require each unselected column to close before a
 wordline or write-data line opens and each decoded input to settle before the chain opens its gate,
 which is how STA times the chain's order. Every check captured by CLK is made single-cycle, since
 OpenSTA would otherwise time it one cycle late. OpenRCX extracts one RC corner for both.
 
 ### Failures
 
+- The hold row judged a 4 ns hold (the design review, Review of the first release, G1): the
+  minimum input delay was set on CLK's falling edge, so STA took the inputs as stable until CLK
+  fell, and the latches' closing was timed through dC's late arc. The worst hold slack was 2.8824 ns
+  slow and 3.5362 ns fast (the CI run of 9585c53). On the 0.1 ns window, with the closing timed
+  from CLK, it is 0.0429 ns slow and 0.0808 ns fast, and setup is 0.0703 and 0.3338 ns (`signoff
+  sim signoff/altsen.toml ctrl_flow`, commit d42b003, routed netlist); the constraints' loads of
+  3b12015 give the same netlist and slacks (`make ctrl`). The worst hold endpoint is the latch of
+  D[0], where STA sees the input reach D 0.5 ps before GATE falls and the Liberty's hold time of
+  -43.4 ps gives the slack.
 - The first routed controller made read access at sf_hot 3.006 ns against 3.0 (`signoff sim
   signoff/altsen.toml access --corner sf_hot`, commit 15017c1, extracted core of the first
   floorplan), against 2.969 ns with the Yosys netlist (the CI run of d2990ec). The routed wire
@@ -193,21 +207,20 @@ WL falls, WD or WDB in a read, CS and CSB not complementary when WL rises, or an
 Since the core keeps its typical parameters, the slow and fast runs check order and protocol only.
 
 The kit's latch model gives its hold as a `$setuphold` with delayed signals, which Icarus does not
-run, so the latch follows D until GATE falls and an input that changes 0.1 ns after CLK races the
-latch gate lg. The worst latch of each run, from the routed layout's SDF in `signoff sim
-signoff/altsen.toml ctrl_sim` at commit 883cc6a (before the predecoders of 7bf12ed):
+run, and the flow's SDF has no timing checks, so in Icarus a latch follows D until GATE falls at its
+pin: a zero hold where the Liberty gives a negative one. The window's margin in Icarus was measured
+on copies of `benches/ctrl_sim/ctrl_tb.sv` with HOLD lowered, compiled as the gates_slow run (the
+routed netlist with the flow's slow SDF at maximum) of `signoff sim signoff/altsen.toml ctrl_sim` at
+commit d42b003: HOLD 0.098 ns gave 0 failures, 0.096 ns 160, 0.094 ns 640 and 0.080 ns 4076. So Icarus leaves 2 to 4 ps at the pins where STA, with its 5% derate, leaves
+-0.5 ps before the Liberty's hold time: the two agree on the race at the pins, and the margin of
+the 0.1 ns window is the latch's negative hold, 43 ps at slow and 81 ps at fast in STA. The access
+bench's windowed reads hold their inputs only that long on transistors and read right at every
+corner and crossing.
 
-| Delays | lg falls at the latch (ns after CLK) | Input reaches D (ns) | Margin (ns) |
-|---|---:|---:|---:|
-| typical | 0.076 | 0.111 | 0.035 |
-| slow | 0.111 | 0.118 | 0.007 |
-| fast | 0.046 | 0.107 | 0.061 |
-
-The Liberty gives the latch a negative hold, so the transistors should have more margin, and the
-access bench's windowed reads measure it. The first gate run at tt failed with 3352 failures
-(`signoff sim signoff/altsen.toml ctrl_sim`, recorded in 883cc6a, routed netlist), because the
-bench's own SDF gave CLK a 0.1 ns edge. The typical SDF now comes from the flow's constraints and
-SPEF (commit 948d75e), so a slower CLK driver than the flow's can make this bench fail again.
+The first gate run at tt failed with 3352 failures (`signoff sim signoff/altsen.toml ctrl_sim`,
+recorded in 883cc6a, routed netlist), because the bench's own SDF gave CLK a 0.1 ns edge. The
+typical SDF now comes from the flow's constraints and SPEF (commit 948d75e), so a slower CLK driver
+than the flow's can make this bench fail again.
 
 ## Model
 
@@ -254,7 +267,11 @@ run of 9585c53 its access is 38 to 86 ps earlier than the extracted core's, for 
 step cap, reltol of 1e-3 and KLU, because the first runs were too slow for the checkerboard in CI.
 
 Standby leakage at ff_hot missed its 10 nA a bit four times (the design review, Review of the first
-cut, F2). Rows are `signoff sim signoff/altsen.toml leakage --corner ff_hot` or a CI run.
+cut, F2), and then had to make room for the replica column of the second release, which adds about
+0.35 nA a bit (90 nA) and must stay at or under 9.5 (the architecture, Second release: replica-timed
+read): at most 9.15 nA a bit without it. Rows are `signoff sim signoff/altsen.toml leakage --corner
+ff_hot` (with `--schematic` where the run says schematic) or a CI run; "+" marks a change applied to
+the commit's tree for the run and not committed in that form.
 
 | Attempt | Change | Run | Controller (uA) | Bitcells (uA) | Columns (uA) | nA a bit |
 |---|---|---|---:|---:|---:|---:|
@@ -263,6 +280,13 @@ cut, F2). Rows are `signoff sim signoff/altsen.toml leakage --corner ff_hot` or 
 | 2b | restore's long tail over a minimum-L switch | CI run of d2990ec, extracted | 1.113 | 0.769 | 1.400 | 12.82 |
 | 3 | 1 us standby window, pull-up at L 0.25, routed controller | d4819c6, extracted | 1.372 | 0.555 | 0.711 | 10.30 |
 | 4 | predecoded rows, SE on a `buf_8` | 7bf12ed, extracted | 1.150 | 0.555 | 0.710 | 9.43 |
+| 5 | bench in the worst idle pin state (A = 63, D = 15, WE = 1) | be59401, extracted | 1.246 | 0.555 | 0.710 | 9.81 |
+| 6a | csa enable as two 10/0.13 in series, both on SE | be59401 + change, schematic | 1.246 | 0.555 | | 9.29 |
+| 6b | a 20/0.13 switch on PCHB over the 10/0.13 enable | be59401 + change, schematic | 1.246 | 0.555 | 0.584 | 9.32 |
+| 6c | 6b and the write driver's pulls as two 4.0/0.13 in series | be59401 + change, schematic | 1.246 | 0.555 | 0.553 | 9.19 |
+| 6d | 6c with the switch at 12/0.13 and the enable at 8/0.13 | be59401 + change, schematic | 1.246 | 0.555 | 0.540 | 9.14 |
+| 6e | 6d and CLMPB from an `inv_2` | be59401 + change, schematic | 1.228 | 0.555 | 0.540 | 9.07 |
+| 6 | 6e as committed | d42b003, extracted | 1.228 | 0.555 | 0.532 | 9.04 |
 
 - Attempt 1. The bench gave 1621 nA a bit, almost all in the restores (recorded in e9e9598,
   schematic), because B was held high in standby and fed the stage-2 mirror backwards through the
@@ -272,6 +296,21 @@ cut, F2). Rows are `signoff sim signoff/altsen.toml leakage --corner ff_hot` or 
   (commit 1bbbde7). The routed controller leaked 0.163 uA more than the Yosys netlist on one bench
   (1.276 against 1.113 uA at 15017c1 and in the CI run of d2990ec, extracted), which took the row
   over again until attempt 4 (Controller flow).
+- Attempt 5. The bench had held A, D and WE low, the state that leaks least (the design review,
+  Review of the first release, G2). While CLK is low the input latches follow the pins into the
+  predecoders and the write-data gates, and only the controller and the open column (A[1:0]) see
+  them. `ngspice -b benches/ctrl_leak_states.sp` (commit 3e10924, routed netlist, operating points
+  at ff_hot) steps the controller through all 2048 idle states: 1150.1 nA with every pin low,
+  1246.0 nA with every pin high (the worst), median 1187.2 nA. The bench holds the worst state.
+- Attempt 6. The four csa enables leaked 44 nA each from DL's precharge through the open column
+  (csa_op's operating point at ff_hot, schematic). Stacking a second device on SE (6a) cut that
+  but made SE slower, and read access at ss_cold went from 2.102 to 2.151 ns (schematic). PCHB is
+  already high when SE rises, so a switch on PCHB (6b) stacks the enable at no cost to SE's load
+  and gave 2.110 ns. Smaller devices (6d) leak less, and the enable and switch drop 13 mV at
+  ss_cold against 6 mV for the enable alone (csa_op, schematic); read access at ss_cold is 2.111 ns
+  (schematic) and 2.474 ns (extracted, commit d42b003). The write driver's stack halves its
+  leakage (3.5 against 7.5 nA a side), and CLMPB's `inv_4`, idle low, drew 18 nA more than an
+  `inv_2`. CLMPB rises only in writes, which have the whole high phase.
 
 `make access-mismatch` runs the access bench at ss_cold with 10 fixed mismatch seeds. On attempt 3
 of the drawn core with the Yosys controller every sample read right, with a mean of 2.556 ns and a
@@ -289,12 +328,16 @@ as its landings span, reached by Metal3 stubs from the upper row and Metal5 stub
 Tracks are on a 1.4 um pitch, chosen to shorten the sensing nets' stubs first, and each channel is
 only as deep as its section's tracks. M1/M2, M3/M4 and the input pair are in common centroid.
 
-| Figure (`signoff run signoff/colgroup.toml`, commit dbb1cbd, extracted layout) | Value |
+| Figure (`signoff run signoff/colgroup.toml`, commit d42b003, extracted layout) | Value |
 |---|---|
-| Area | 132.3 x 30.3 um, 4004 um2 |
-| Wiring | 288 fF in all, with SO 33.2, SOB 31.8, DL 31.4, DLB 32.0, X 18.1, A1 15.1, A2 15.1 and T1 16.9 fF |
-| DRC, LVS | zero errors, 75 devices and 25 ports match |
+| Area | 134.5 x 32.0 um, 4307 um2 |
+| Wiring | 302 fF in all, with SO 35.0, SOB 32.9, DL 31.8, DLB 32.1, X 19.9, A1 14.4, A2 15.1 and T1 16.9 fF |
+| DRC, LVS | zero errors, 76 devices and 25 ports match |
 | sense_stability | 0% at every corner |
+
+The csa's switch on PCHB (Whole macro, attempt 6) added a device and a track to the diodes' section,
+and with it 2.2 um of width, 1.7 um of height and 14 fF of wiring over attempt 3 below (4004 um2,
+288 fF, commit dbb1cbd).
 
 What limits the wiring now is inside the devices. Of SO's 33 fF, 7.7 fF is to X and 5.0 fF to DL,
 between the strips and gates of M3 and M1. Magic's extraction for this kit gives no n-well junction
@@ -322,16 +365,22 @@ landing each from SO, SOB, A1 and A2 and four edge strips from T1 and shortens t
 
 Each block's shortest bench ran once outside CI at the crossings. The sa_step, csa_op and read SNM
 figures were recorded in d2990ec, on the schematic, by `signoff sim` or the same decks in ngspice
-with the kit's corner section, and every sa_step came back to within 0.01%. Access is `signoff sim
-signoff/altsen.toml access --corner ff_hot --at temp=-40`, commit dbb1cbd, extracted core.
+with the kit's corner section, and every sa_step came back to within 0.01%. Access and output hold
+(the earliest Q change after CLK) are `signoff sim signoff/altsen.toml access --corner ss_cold --at
+temp=105` and `--corner ff_hot --at temp=-40` at commit d42b003, extracted core, read by `python3
+doc/datasheet_plots.py --crossing RUN`; every read was right in both.
 
-| Crossing | sa_step overshoot | csa_op C(SO)/gm(M3), loop gain | Read SNM | Access |
-|---|---|---|---|---|
-| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | |
-| ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | |
-| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.935 ns, all reads right |
-| ff with wcs passives | 0% | | | |
-| ss with bcs passives | 0% | | | |
+| Crossing | sa_step overshoot | csa_op C(SO)/gm(M3), loop gain | Read SNM | Access | Output hold |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | 2.504 ns, the worst | 2.116 ns |
+| ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | | |
+| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.974 ns | 0.862 ns, the least |
+| ff with wcs passives | 0% | | | | |
+| ss with bcs passives | 0% | | | | |
+
+The same command at ss_cold gives 2.474 ns and 2.060 ns (commit d42b003, extracted core). Before
+the crossings were quoted (the design review, Review of the first release, G5), the datasheet gave
+ss_cold's access and ff_hot's output hold as the worst.
 
 ## Figures and runs
 
@@ -364,6 +413,13 @@ The script is stricter than the kit's decks in three places, found by running th
 
 On the kit's 256 x 16 SRAM macro the script found no violation (recorded in commit 0b2b762).
 
-## Second release repairs
+## Repairs for the review of the first release
 
-This section records the repairs made for the review of the first release.
+Where each finding of the design review's Review of the first release stands in these notes; the
+review table (Altsen design review) gives each its run.
+
+- G1, the hold row on the datasheet's window: Controller flow, Failures, and Controller bench.
+- G2, leakage in the worst pin state with room for the replica: Whole macro, attempts 5 and 6.
+- G3, the model's control edges from the controller's own bench: Model.
+- G5, the crossings quoted: Crossings.
+- G6, these notes: each figure names its command and commit, and the run logs went in 116545c.
