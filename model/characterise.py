@@ -26,6 +26,14 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 PARAMETERS = ["t_clk_wl", "t_clk_se", "t_clk_lat", "t_clk_lat_fall", "t_clk_wl_fall", "t_clk_pchb_fall",
               "i_cell", "r_t", "tau", "offset_sigma", "w_need", "t_out_rise", "t_out_fall",
               "t_lat_q_rise", "t_lat_q_fall", "n_sigma"]
+# the deck that gives each parameter
+DECKS = {
+    **dict.fromkeys(PARAMETERS[:6], "model/decks/chain.sp"),
+    "i_cell": "model/decks/cell.sp",
+    **dict.fromkeys(["r_t", "tau", "w_need", "t_out_rise", "t_out_fall", "t_lat_q_rise", "t_lat_q_fall"],
+                    "model/decks/sense.sp"),
+    "offset_sigma": "model/decks/offset.sp",
+}
 # inner nets of the restore: the schematic's hierarchical name, the extraction's flat one
 INNER_NETS = {"xg.xr.b": "xg.xr_b"}
 
@@ -89,7 +97,7 @@ class Runner:
         init = ["set num_threads=1"] + [f"osdi '{kit / name}'" for name in OSDI]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    def run(self, deck, name, params=None, header=None, initial=()):
+    def run(self, deck, name, params=None, header=None):
         body = expand(deck, self.provided)
         if self.extracted:
             for schematic_name, flat_name in INNER_NETS.items():
@@ -97,7 +105,6 @@ class Runner:
         params = params or {}
         lines = [body[0], header or self.header, f".include {self.netlist}", f".include {self.stdcells}"]
         lines += [f".param {key}={value:.6g}" for key, value in params.items()]
-        lines += list(initial)
         lines += body[1:]
         run_deck = self.folder / f"{name}.sp"
         run_deck.write_text("\n".join(lines) + "\n")
@@ -125,20 +132,6 @@ def printed(log, name, source):
     if not math.isfinite(value):
         raise MeasError(f"{source}: {name} is not finite")
     return value
-
-
-def checkerboard():
-    """.ic lines that start the macro's 256 cells in a checkerboard.
-
-    With the cells left to the operating point, some start metastable and resolve during the
-    first CLK-low phase, and at ss_cold that stopped the chain deck (timestep too small)."""
-    lines = []
-    for row in range(16):
-        for col in range(16):
-            one = (row + col) % 2
-            cell = f"xmac.xcore.xarr.xc{col}.x{row}"
-            lines.append(f".ic v({cell}.q)={'{vdd}' if one else '0'} v({cell}.qb)={'0' if one else '{vdd}'}")
-    return lines
 
 
 def need_integral(t, difference, start, decision):
@@ -232,7 +225,7 @@ def offset_sigma(runner, header_text, i_cell, vdd, samples):
     """Sigma of the input-referred offset over the cell current, from fixed-seed mismatch samples."""
     offsets = []
     for seed in range(1, samples + 1):
-        runner.run("model/decks/offset.sp", f"offset_{seed:02d}", header=mismatch_header(header_text, seed))
+        runner.run(DECKS["offset_sigma"], f"offset_{seed:02d}", header=mismatch_header(header_text, seed))
         table = read(runner.folder / "offset.txt", min_rows=2)
         current, q = table.data[:, 0], table.col("q")
         hits, _ = crossings(current, q, vdd / 2)
@@ -246,7 +239,8 @@ def offset_sigma(runner, header_text, i_cell, vdd, samples):
 def write_params(path, figures, n_sigma, source):
     values = dict(figures, n_sigma=n_sigma)
     lines = [f"# Altsen model parameters: {source}"]
-    lines += [f"{name} {values[name]:.6g}" for name in PARAMETERS]
+    lines += [f"{name} {values[name]:.6g}  # {DECKS[name]}" for name in PARAMETERS[:-1]]
+    lines.append(f"n_sigma {n_sigma:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -298,22 +292,22 @@ def main(argv=None):
     say(f"corner {corner}, {vdd} V: block benches, then the model")
 
     figures = {}
-    log = runner.run("model/decks/chain.sp", "chain", initial=checkerboard())
+    log = runner.run(DECKS["t_clk_wl"], "chain")
     for name in PARAMETERS[:6]:
         figures[name] = printed(log, name, "chain")
 
-    log = runner.run("model/decks/cell.sp", "cell")
+    log = runner.run(DECKS["i_cell"], "cell")
     figures["i_cell"] = printed(log, "i_cell", "cell")
     if not figures["i_cell"] > 0:
         raise MeasError(f"cell: read current {figures['i_cell']:.4g} A is not positive")
 
-    runner.run("model/decks/sense.sp", "sense", params={"i_step": figures["i_cell"]})
+    runner.run(DECKS["r_t"], "sense", params={"i_step": figures["i_cell"]})
     figures.update(sense_figures(folder / "sense.txt", vdd, figures["i_cell"]))
 
     figures["offset_sigma"], _ = offset_sigma(runner, header, figures["i_cell"], vdd, args.samples)
 
     for name in PARAMETERS[:-1]:
-        say(f"  {name} = {figures[name]:.5g}")
+        say(f"  {name} = {figures[name]:.5g} ({Path(DECKS[name]).name})")
     write_params(folder / "nominal.params", figures, 0.0, f"corner {corner}, no offset")
     write_params(folder / "patterns.params", figures, PATTERN_SIGMAS,
                  f"corner {corner}, offset of {PATTERN_SIGMAS:g} sigma against every read")

@@ -72,6 +72,18 @@ def test_decision_after_lat_closes_reads_unknown(folder):
     assert characterise.printed(log, "read_errors", "test") == 32
 
 
+def test_written_parameters_name_their_decks(folder):
+    print("model: a parameter file from the bench names each deck and still reads as the hand equation")
+    figures = read_params("model_known.params")
+    path = folder / "written.params"
+    characterise.write_params(path, figures, 0.0, "round values")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    for line in lines[:-1]:
+        assert line.split("#")[1].strip() == characterise.DECKS[line.split()[0]]
+    log = characterise.run_model(folder, path, "access")
+    assert characterise.printed(log, "access_ns", "test") == pytest.approx(0.5 + 1.0 + 0.7, abs=2e-3)
+
+
 @pytest.mark.parametrize("name", ["model_garbled.params", "model_missing.params", "no_such.params"])
 def test_bad_parameter_file_fails(folder, name):
     print(f"model: parameter file {name} must stop the run")
@@ -168,6 +180,19 @@ HEADER = """* ss
 .lib /kit/models/cornerRES.lib res_wcs
 .option seed=1 method=gear reltol=1e-4
 """
+
+
+def test_control_edges_come_from_the_controller_alone():
+    print("model: the control deck simulates the routed controller and no part of the macro's levels")
+    deck = ROOT / characterise.DECKS["t_clk_wl"]
+    assert {characterise.DECKS[name] for name in characterise.PARAMETERS[:6]} == {str(deck.relative_to(ROOT))}
+    lines = deck.read_text().replace("\n+", " ").splitlines()
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    assert includes == ["build/ctrl/altsen_ctrl.sp"]
+    instances = [line.split() for line in lines if line[:1].lower() == "x"]
+    subcircuits = {words[-1].lower() for words in instances if "=" not in words[-1]}
+    assert "altsen_ctrl" in subcircuits
+    assert not subcircuits & {"altsen", "altsen_core", "array", "column"}
 
 
 def test_mismatch_header():
