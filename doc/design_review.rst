@@ -209,7 +209,10 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        file names each parameter's deck.
      - model_agreement at tt; ``tests/test_model.py`` checks that the control deck includes the
        controller alone and no level of the macro.
-     - Closed. model_agreement at tt MODEL_MOVE.
+     - Closed. model_agreement at tt moved from 3.68% to 4.54% (``signoff sim
+       signoff/altsen.toml model --corner tt``, commits d42b003 and 153297f, extracted core): the
+       whole-macro access bench runs at reltol 1e-3, which times the control edges about 3% late
+       (design notes, Model).
    * - G4
      - The n-wells of M3/M4 on SO/SOB, about 36 fF a side, are in neither the schematic nor the
        extraction, so every access figure is optimistic.

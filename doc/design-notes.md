@@ -55,6 +55,13 @@ The sizes follow from these reasons:
 sa_step fails unless the difference returns to within 2% after the down step, since a loop with a
 gain just over one passed a 10% bound.
 
+The offset row draws 40 fixed seeds, and its sigma has a standard error of about 11%. Adding the
+enable's switch moved the extracted figure from 0.0767 (the CI run of 9585c53) to 0.0936 (`signoff
+sim signoff/altsen.toml sa_offset --corner ss_cold`, commit d42b003), because one more device shifts
+every later device's draw. On the schematic the same seeds give 0.0766 with the switch and 0.0781
+with it widened to 1000 um and the enable at its old 10 um, in the same draw order (`--schematic`,
+commit 469496a and that change), so the switch itself does not move the offset.
+
 ### Second cut
 
 The first cut read at ss_cold in 2.896 ns (the CI run of 5ffe576, schematic), which left no room
@@ -239,7 +246,7 @@ corner's sign-off netlist, with the drawn core extracted:
 
 | Parameter | Deck | Taken as |
 |---|---|---|
-| t_clk_wl, t_clk_se, t_clk_lat and the falls | chain.sp, the whole macro | CLK pin 50% to each line's 50% crossing |
+| t_clk_wl, t_clk_se, t_clk_lat and the falls | chain.sp, the routed controller on its loads | CLK pin 50% to each line's 50% crossing |
 | i_cell | cell.sp, one group | the open cell's current at its column's VSS source |
 | r_t, tau | sense.sp, test current i_cell | settled SO - SOB over i_cell, and its 63% time, in the read of 0 |
 | w_need, t_out | sense.sp | SO - SOB integrated from SE until B crosses mid-supply, then B to Q |
@@ -250,7 +257,21 @@ It runs the access testbench with n_sigma = 0, then the inverse checkerboard and
 n_sigma = 3, and at tt the whole-macro access deck once on transistors to compare. The model leaves
 out write timing, the latches' setup and hold, read disturb, power and leakage. Every cell has the
 same current, and the offset is applied against every read rather than drawn per read. In the CI
-run of 9585c53 its access is 38 to 86 ps earlier than the extracted core's, for reasons not traced.
+run of 9585c53 its access is 38 to 86 ps earlier than the extracted core's.
+
+chain.sp first instantiated the whole macro, so a third of the model's access at tt compared the
+macro with itself (the design review, Review of the first release, G3). It now holds the routed
+controller, the four column groups and write drivers from the sign-off netlist, on WL0 one real
+cell a column with its bitline wire and the other cells' junctions, on the other wordlines their
+access gates and wire, and the macro's wire estimates on the column lines. Its edges are 10 to
+34 ps earlier at tt than the whole macro's (t_clk_wl 0.3656 against 0.3761 ns, t_clk_lat 0.963
+against 0.997 ns), and model_agreement at tt moved from 3.68% to 4.54% (`signoff sim
+signoff/altsen.toml model --corner tt`, commit d42b003 before and 153297f after, extracted core).
+The edges differ by the solver alone: run at the whole-macro decks' reltol of 1e-3, the new deck
+gives the old edges to within 1 ps (t_clk_wl 0.37607 ns), and at 1e-5 they move 0.4% earlier than at the
+sign-off's 1e-4 (ngspice by hand on the deck of 153297f as the model bench wrote it at tt). So the
+whole-macro access bench, which runs at 1e-3 for time, times the control edges about 3% late, and
+the model's shortfall against it is that much larger than against the transistors.
 
 - With a fixed SO - SOB (v_need) for the decision and r_t and tau averaged over reads of 0 and 1,
   the model read 1536 wrong bits at ss_cold and sf_hot with a 3-sigma offset (`signoff sim
