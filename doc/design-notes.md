@@ -272,6 +272,12 @@ gives the old edges to within 1 ps (t_clk_wl 0.37607 ns), and at 1e-5 they move 
 sign-off's 1e-4 (ngspice by hand on the deck of 153297f as the model bench wrote it at tt). So the
 whole-macro access bench, which runs at 1e-3 for time, times the control edges about 3% late, and
 the model's shortfall against it is that much larger than against the transistors.
+- The new chain.sp found no operating point at ss_cold (timestep too small at the first point,
+  every node NaN), so the model bench failed there in the CI run of 9907756. Without the column
+  groups it converged, and at the whole-macro decks' reltol of 1e-3 too; the old deck had started
+  its 256 cells by .ic at 1e-3. It now takes KLU and 1000 operating-point iterations, which converge
+  at every corner and leave tt's edges unchanged to the last printed digit (ngspice by hand on the
+  decks that CI wrote at each corner).
 
 - With a fixed SO - SOB (v_need) for the decision and r_t and tau averaged over reads of 0 and 1,
   the model read 1536 wrong bits at ss_cold and sf_hot with a 3-sigma offset (`signoff sim
