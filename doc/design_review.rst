@@ -56,15 +56,17 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - Chain margins printed by the access bench at every corner; checkerboard with the address
        changing at the falling edge.
      - Closed on transistors and in Icarus: ctrl_sim found 0 failures on the RTL and on the routed
-       netlist at typical, slow and fast delays (CI run of 0d14b71), and the planted LAT fault is
+       netlist at typical, slow and fast delays (CI runs of 0d14b71 and 604bdaa), and the planted LAT fault is
        caught with 5376.
    * - R5
      - Offset dominated by small restore inputs: about 0.2 to 0.3 of the cell current.
      - high
      - Restore inputs of 32 um2 each, loads of 3.2 um2, budget in millivolts at SO.
      - sense_offset, 40 seeds at ss_cold.
-     - 0.0842 of the cell current on the schematic (``signoff sim``, 40 seeds) and 0.0767 on the
-       extracted core (CI run of 0d14b71); met.
+     - Met: 0.0936 of the cell current on the extracted core (CI run of 604bdaa), 0.0766 on the
+       schematic (``signoff sim signoff/altsen.toml sa_offset --corner ss_cold --schematic``,
+       commit 469496a). The extracted figure was 0.0767 before the enable's switch of G2 shifted
+       the fixed-seed draw; the switch itself does not move it (design notes, Sensing path).
    * - R6
      - CI time of the whole-macro transient.
      - medium
@@ -85,7 +87,7 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        CLK low.
      - controller_reset in Icarus.
      - Closed: 0 outputs unknown after one CLK-low phase on the RTL and the routed netlist
-       (ctrl_sim, CI run of 0d14b71).
+       (ctrl_sim, CI runs of 0d14b71 and 604bdaa).
    * - R9
      - Read stability lowest at fs, hot, never run.
      - high
@@ -128,10 +130,11 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
        restore whose A nodes rest equalised near VDD, with short loads and a stacked tail; a
        stronger SE driver.
      - read_access at every corner; the waveform table in the design notes (Second cut).
-     - Closed. Extracted, with the third drawn core and the routed controller: 2.469 ns at
-       ss_cold (CI run of 0d14b71); schematic 2.102 ns (``make access-schematic`` on 0d14b71).
-       The first drawn core gave 3.638 ns; its channel wiring was cut from 544 to 288 fF in
-       attempts 2 and 3 (design notes, Drawn core). Waveforms in the design notes.
+     - Closed. Extracted, with the drawn core and the routed controller: 2.474 ns at ss_cold
+       (CI run of 604bdaa) and 2.504 ns at ss, 1.08 V, 105 C (G5); schematic 2.111 ns (``make
+       access-schematic`` on d42b003). The first drawn core gave 3.638 ns; its channel wiring was
+       cut from 544 to 288 fF in attempts 2 and 3 (design notes, Drawn core). Waveforms in the
+       design notes.
    * - F2
      - Standby leakage 22.4 nA a bit against 10 at ff_hot.
      - high
@@ -247,8 +250,9 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - Area figures from the drawn blocks' configurations (later release).
      - Open, later release.
    * - G8
-     - The offset over the cell current is 0.128 at ff_hot and 0.148 at sf_hot (model bench), so a
-       self-timed strobe must be timed against a signal of 56% of the cell current at 3 sigma.
+     - The offset over the cell current was 0.128 at ff_hot and 0.148 at sf_hot (model bench), so
+       a self-timed strobe must be timed against a signal of 56% of the cell current at 3 sigma.
+       With the draw of G2's added device it is 0.131 and 0.159 (CI run of 604bdaa), 52%.
      - medium
      - None in this release: the replica release takes its strobe margin with the 3-sigma offset
        at every corner and 40 seeds at fs_cold and sf_hot.

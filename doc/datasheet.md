@@ -13,13 +13,14 @@ Every figure below names its source and its run:
 - **Extracted**: the whole macro on transistors in ngspice, with the drawn column group's extracted
   netlist (devices and wiring capacitance), the controller's routed gate netlist on the kit cells'
   transistors with the flow's wire capacitance, and the array, write drivers and levels from their
-  schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 0d14b71
-  (2026-12-24), which runs `signoff run signoff/altsen.toml`; its `spec/values.csv` is the source.
-  The later CI runs, of 3d6cec7 and 9585c53, gave every CI figure of this guide again, unchanged.
-  The sign-off's own table calls these rows "met on the schematic", because the array, the write
+  schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 604bdaa
+  (2026-12-25), which runs `signoff run signoff/altsen.toml`; its `spec/values.csv` is the source.
+  The crossings ss, 1.08 V, 105 C and ff, 1.32 V, -40 C come from `signoff sim signoff/altsen.toml
+  access --corner ss_cold --at temp=105` and `--corner ff_hot --at temp=-40` at commit d42b003,
+  whose circuits 604bdaa keeps. The sign-off's own table calls these rows "met on the schematic", because the array, the write
   drivers and the controller's cells are not drawn; the column group in them is its extraction.
 - **Schematic**: the same benches with every block from its schematic and its wire estimates.
-  Run: `make access-schematic` on commit 0d14b71 (`signoff sim signoff/altsen.toml access
+  Run: `make access-schematic` on commit d42b003 (`signoff sim signoff/altsen.toml access
   --schematic`, every corner).
 - **Model**: the real-number SystemVerilog model (`model/altsen_model.sv`) in Icarus, with its
   parameters from block benches at the corner, in the same CI run (bench `model`).
@@ -38,7 +39,7 @@ The corners are those of the specification:
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | Clock. A cycle starts at the rising edge; the high phase reads or writes, the low phase precharges. Hold CLK low for standby. |
+| CLK | in | Clock. A cycle starts at the rising edge; the high phase reads or writes, the low phase precharges. Hold CLK low for standby (see Standby leakage for the pins). |
 | A[5:0] | in | Word address, latched at the rising edge of CLK. |
 | D[3:0] | in | Write data, latched at the rising edge of CLK. |
 | WE | in | 1 writes D to word A; 0 reads word A onto Q. Latched at the rising edge of CLK. |
@@ -63,17 +64,21 @@ register and latch at X and finds no output unknown after one CLK-low phase (ctr
 | CLK high time | 4.0 | | ns | the read completes in the high phase (access below) |
 | CLK low time | 4.0 | | ns | precharge of the bitlines and data lines |
 | Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench's windowed reads hold their inputs only from 0.5 ns before to 0.1 ns after CLK, and every read was right at every corner; ctrl_sim holds the inputs of its reads and writes in the same window (logic level) |
-| Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup |
-| CLK rise to Q valid (read access) | | 2.469 | ns | extracted, worst corner (ss_cold); per corner below |
-| CLK rise to first Q change (output hold) | 1.016 | | ns | extracted, earliest corner; per corner below |
+| Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup; the controller's hold slack on this window is 0.0429 ns (slow) and 0.0808 ns (fast) in OpenSTA, below |
+| CLK rise to Q valid (read access) | | 2.504 | ns | extracted, worst of the corners and crossings (ss, 1.08 V, 105 C); per corner below |
+| CLK rise to first Q change (output hold) | 0.862 | | ns | extracted, least of the corners and crossings (ff, 1.32 V, -40 C); per corner below |
 
 Q is loaded in every bench by one sg13g2_dfrbp_1 D input and 20 fF of wire; access is CLK's 50%
 to the last 50% crossing of Q over eight back-to-back reads with opposite data.
 
-| Per corner (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---:|---:|---:|---:|---:|
-| CLK to Q valid, extracted | 1.489 | **2.469** | 1.132 | 2.039 | 1.821 |
-| CLK to first Q change, extracted | 1.317 | 2.066 | **1.016** | 1.695 | 1.622 |
+| Per corner (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss, 1.08 V, 105 C | ff, 1.32 V, -40 C |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| CLK to Q valid, extracted | 1.509 | 2.474 | 1.152 | 2.072 | 1.833 | **2.504** | 0.974 |
+| CLK to first Q change, extracted | 1.308 | 2.060 | 1.009 | 1.688 | 1.616 | 2.116 | **0.862** |
+
+The five corners are the CI run's; the two crossings are the runs named at the top of this guide.
+The output hold is read from the same runs by `python3 doc/datasheet_plots.py` (its `--crossing`
+option for the crossings).
 
 ![Write of word 20, write of word 21, read of word 20 at tt](img/timing.png)
 
@@ -88,16 +93,16 @@ Every row of the specification at every corner where it applies. Bold is the wor
 
 | Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---:|---:|---:|---:|---:|---|
-| Read access, CLK to Q (at most 3.0 ns) | 1.489 | **2.469** | 1.132 | 2.039 | 1.821 | extracted |
-| Read access at tt, stretch (at most 2.0 ns) | 1.489 | | | | | extracted |
+| Read access, CLK to Q (at most 3.0 ns) | 1.509 | **2.474** | 1.152 | 2.072 | 1.833 | extracted (2.504 at ss, 1.08 V, 105 C) |
+| Read access at tt, stretch (at most 2.0 ns) | 1.509 | | | | | extracted |
 | Checkerboard and walking-address words, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Read disturb, cells changed after all reads (0) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Sense offset sigma over cell current, 40 fixed seeds, untrimmed (at most 0.1) | | 0.0767 | | | | extracted |
+| Sense offset sigma over cell current, 40 fixed seeds, untrimmed (at most 0.1) | | 0.0936 | | | | extracted |
 | Read SNM at 1.08 V, -40 C / 105 C (at least 100 mV) | 241.1 / 192.6 | 263.8 / 224.3 | 217.7 / **161.8** | 261.8 / 217.9 | 221.3 / 168.4 | schematic (the bitcell is not drawn) |
 | Sense step overshoot, up and back (at most 5%) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Power, alternating writes and reads at 125 MHz (at most 2.0 mW) | 1.522 | | | | | extracted |
-| Standby leakage a bit, CLK low (at most 10 nA) | | | 9.43 | | | extracted |
-| Model against transistors on read access (at most 10%) | 3.3 | | | | | model and extracted |
+| Power, alternating writes and reads at 125 MHz (at most 2.0 mW) | 1.550 | | | | | extracted |
+| Standby leakage a bit, CLK low, worst idle pins (at most 10 nA) | | | 9.04 | | | extracted |
+| Model against transistors on read access (at most 10%) | 4.5 | | | | | model and extracted |
 | Model, inverse checkerboard and March C- with a 3-sigma offset against every read, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | model |
 
 The controller's figures come from the CI run's command benches:
@@ -107,8 +112,14 @@ The controller's figures come from the CI run's command benches:
 | ctrl_sim failures: wrong read bits and protocol errors over 1344 reads and 1344 writes on each of the RTL and the routed netlist at typical, slow and fast delays (0) | 0 | Icarus |
 | ctrl_sim reset unknowns, outputs X or Z after one CLK-low phase from all X (0) | 0 | Icarus |
 | ctrl_flow violations, routing DRC and antenna (0) | 0 | stock OpenROAD flow |
-| ctrl_flow worst setup slack, slow / fast, 5% derate (at least 0 ns) | 0.0572 / 0.3287 ns | OpenSTA on the routed layout |
-| ctrl_flow worst hold slack, slow / fast, 5% derate (at least 0 ns) | 2.8824 / 3.5362 ns | OpenSTA on the routed layout |
+| ctrl_flow worst setup slack, slow / fast, 5% derate (at least 0 ns) | 0.0703 / 0.3338 ns | OpenSTA on the routed layout |
+| ctrl_flow worst hold slack with the inputs held 0.1 ns after CLK rises, slow / fast, 5% derate (at least 0 ns) | 0.0429 / 0.0808 ns | OpenSTA on the routed layout |
+
+The hold slack rests on the input latches' negative hold time in the kit's Liberty (-43 ps at slow):
+at the latch pins the input and the closing gate arrive within a picosecond of each other. The
+kit's Verilog latch has no such hold, and in Icarus with the slow SDF the window holds with 2 to
+4 ps to spare (design notes, Controller bench). The transistor benches hold the inputs for just
+0.1 ns and read right at every corner and both crossings.
 
 ## Read access against corner
 
@@ -116,12 +127,12 @@ The controller's figures come from the CI run's command benches:
 
 | Read access (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---:|---:|---:|---:|---:|
-| Schematic (`make access-schematic`, commit 0d14b71) | 1.287 | 2.102 | 0.981 | 1.726 | 1.586 |
-| Extracted (CI run) | 1.489 | **2.469** | 1.132 | 2.039 | 1.821 |
-| Model (CI run, bench `model`) | 1.439 | 2.383 | 1.094 | 1.963 | 1.767 |
+| Schematic (`make access-schematic`, commit d42b003) | 1.287 | 2.111 | 0.974 | 1.716 | 1.634 |
+| Extracted (CI run) | 1.509 | **2.474** | 1.152 | 2.072 | 1.833 |
+| Model (CI run, bench `model`) | 1.440 | 2.357 | 1.095 | 1.960 | 1.754 |
 
-The drawn core's wiring (288 fF in the column group's extraction, design notes, Drawn core,
-attempt 3) costs 0.15 to 0.37 ns over the schematic. Every
+The drawn core's wiring (302 fF in the column group's extraction, design notes, Drawn core) costs
+0.18 to 0.36 ns over the schematic. Every
 read was right on both at every corner.
 
 ## Read stability
@@ -139,8 +150,7 @@ plot shows the worst case and tt at 105 C.
 The sense offset is the input-referred current offset of one column group's whole sensing path
 (clamps, mux, sense amplifier and restore) under mismatch, 40 fixed seeds at ss_cold, divided by the
 cell read current of the same run (extracted core, CI run). The specification holds it at
-ss_cold only. The model bench's own 40 samples at the other corners give 0.087 (tt), 0.128 (ff_hot),
-0.148 (sf_hot) and 0.064 (fs_cold), and with an offset of 3 sigma against every read the model still
+ss_cold only. The model bench's own 40 samples at the other corners give 0.0985 (tt), 0.131 (ff_hot), 0.159 (sf_hot) and 0.075 (fs_cold), and with an offset of 3 sigma against every read the model still
 reads every pattern right at every corner.
 
 ![SO - SOB after SE, reads of 0 and 1 at tt](img/step_response.png)
@@ -151,20 +161,25 @@ takes its transresistance and time constant from the read of 0.
 
 ## Standby leakage
 
-Standby is CLK held low with the last read's state. At ff_hot (1.32 V, 105 C) the leakage bench
-takes the mean supply current over the last 20 ns of a 1 us low phase (extracted, CI run):
+Standby is CLK held low with the last read's state. While CLK is low the input latches follow A, D
+and WE into the controller's decoders, so its leakage depends on the pins: over all 2048 idle pin
+states at ff_hot the controller draws 1150 nA with every pin low up to 1246 nA with every pin high
+(design notes, Whole macro, attempt 5). The figures here are in that worst state, A = 63, D = 15 and
+WE = 1; hold the pins low in standby to save about 0.37 nA a bit. At ff_hot (1.32 V, 105 C) the
+leakage bench takes the mean supply current over the last 20 ns of a 1 us low phase (extracted,
+CI run):
 
 | Part | Current (uA) |
 |---|---:|
-| Controller (routed netlist, 94 cells) | 1.150 |
+| Controller (routed netlist, 94 cells) | 1.228 |
 | Bitcells (256) | 0.555 |
-| Column circuits (precharge, mux, sense amplifier, restore, write drivers; with the cells' bitline leakage) | 0.710 |
-| Whole macro, per bit | 9.43 nA |
+| Column circuits (precharge, mux, sense amplifier, restore, write drivers; with the cells' bitline leakage) | 0.532 |
+| Whole macro, per bit | 9.04 nA |
 
 ## Real-number model
 
 `model/altsen_model.sv` computes a read as the sum of named delays: CLK to WL and SE from the
-controller chain bench, SO - SOB from the cell current and the sensing path's transresistance r_t and
+controller's own deck on its loads (`model/decks/chain.sp`), SO - SOB from the cell current and the sensing path's transresistance r_t and
 time constant tau, the decision once the integral of SO - SOB reaches w_need (what the restore
 needs, past the offset), and LAT and the output stage, all from the sensing path's deck. A read whose signal
 does not clear the offset, or that decides after LAT closes, returns X or the wrong value.
@@ -172,22 +187,22 @@ Parameters per corner (CI run, bench `model`; each from its block bench at that 
 
 | Parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---:|---:|---:|---:|---:|
-| CLK to WL, t_clk_wl (ns) | 0.378 | 0.604 | 0.267 | 0.457 | 0.492 |
-| CLK to SE, t_clk_se (ns) | 0.492 | 0.768 | 0.360 | 0.594 | 0.633 |
-| CLK to LAT, t_clk_lat (ns) | 1.000 | 1.446 | 0.799 | 1.284 | 1.198 |
-| CLK fall to LAT fall, t_clk_lat_fall (ns) | 0.116 | 0.180 | 0.085 | 0.146 | 0.143 |
-| CLK fall to WL fall, t_clk_wl_fall (ns) | 0.340 | 0.546 | 0.244 | 0.431 | 0.433 |
-| CLK fall to PCHB fall, t_clk_pchb_fall (ns) | 0.877 | 1.291 | 0.693 | 1.139 | 1.053 |
-| Cell read current, i_cell (uA) | 60.0 | 33.1 | 83.7 | 35.9 | 49.3 |
-| Transresistance, r_t (ohm) | 570 | 942 | 400 | 652 | 820 |
-| Time constant, tau (ns) | 0.552 | 1.157 | 0.343 | 0.568 | 1.063 |
-| Offset sigma over i_cell, offset_sigma | 0.0870 | 0.0780 | 0.1279 | 0.1481 | 0.0636 |
-| Integral that the restore needs, w_need (V ns) | 0.00638 | 0.00848 | 0.00639 | 0.00713 | 0.00614 |
-| LAT to Q rising / falling, t_lat_q (ns) | 0.244 / 0.194 | 0.408 / 0.317 | 0.168 / 0.141 | 0.311 / 0.260 | 0.312 / 0.244 |
-| Decision to Q rising / falling, t_out (ns) | 0.244 / 0.421 | 0.408 / 0.720 | 0.168 / 0.296 | 0.311 / 0.659 | 0.312 / 0.511 |
-| Model access, nominal cell (ns) | 1.439 | 2.383 | 1.094 | 1.963 | 1.767 |
-| Model access, offset of 3 sigma against every read (ns) | 1.541 | 2.530 | 1.248 | 2.275 | 1.845 |
-| Transistor access, extracted (ns) | 1.489 | 2.469 | 1.132 | 2.039 | 1.821 |
+| CLK to WL, t_clk_wl (ns) | 0.366 | 0.587 | 0.258 | 0.440 | 0.477 |
+| CLK to SE, t_clk_se (ns) | 0.473 | 0.742 | 0.346 | 0.568 | 0.611 |
+| CLK to LAT, t_clk_lat (ns) | 0.963 | 1.387 | 0.771 | 1.239 | 1.144 |
+| CLK fall to LAT fall, t_clk_lat_fall (ns) | 0.112 | 0.176 | 0.082 | 0.141 | 0.140 |
+| CLK fall to WL fall, t_clk_wl_fall (ns) | 0.328 | 0.531 | 0.235 | 0.414 | 0.419 |
+| CLK fall to PCHB fall, t_clk_pchb_fall (ns) | 0.895 | 1.316 | 0.712 | 1.165 | 1.062 |
+| Cell read current, i_cell (uA) | 60.1 | 33.1 | 84.0 | 36.0 | 49.3 |
+| Transresistance, r_t (ohm) | 556 | 906 | 396 | 637 | 802 |
+| Time constant, tau (ns) | 0.655 | 1.281 | 0.409 | 0.675 | 1.191 |
+| Offset sigma over i_cell, offset_sigma | 0.0985 | 0.0938 | 0.1311 | 0.1585 | 0.0752 |
+| Integral that the restore needs, w_need (V ns) | 0.00583 | 0.00765 | 0.00580 | 0.00645 | 0.00567 |
+| LAT to Q rising / falling, t_lat_q (ns) | 0.244 / 0.194 | 0.408 / 0.318 | 0.168 / 0.141 | 0.311 / 0.260 | 0.312 / 0.244 |
+| Decision to Q rising / falling, t_out (ns) | 0.244 / 0.423 | 0.408 / 0.712 | 0.168 / 0.303 | 0.311 / 0.666 | 0.312 / 0.507 |
+| Model access, nominal cell (ns) | 1.440 | 2.357 | 1.095 | 1.960 | 1.754 |
+| Model access, offset of 3 sigma against every read (ns) | 1.562 | 2.542 | 1.252 | 2.309 | 1.850 |
+| Transistor access, extracted (ns) | 1.508 | 2.474 | 1.152 | 2.072 | 1.833 |
 | Model inverse checkerboard and March C-, 3-sigma offset, wrong bits | 0 | 0 | 0 | 0 | 0 |
 
 ## Layout
@@ -195,7 +210,7 @@ Parameters per corner (CI run, bench `model`; each from its block bench at that 
 ![Drawn column group](colgroup_layout.png)
 
 One column group (precharge x4, 4:1 column mux, sense amplifier and restore stage) is drawn from the
-kit's PCells by `layout/colgroup.py`: 132.3 x 30.3 um (4004 um2, `make layout` in the CI run), DRC clean with the kit's deck and
+kit's PCells by `layout/colgroup.py`: 134.5 x 32.0 um (4307 um2, `make layout` in the CI run), DRC clean with the kit's deck and
 LVS clean against its schematic (CI run, `signoff run signoff/colgroup.toml`). The four
 cross-coupled sense PMOS sit in a common-centroid quad. The array, the write drivers and the
 controller are not drawn in this release; the controller's routed layout exists only inside the flow.
@@ -203,4 +218,5 @@ controller are not drawn in this release; the controller's routed layout exists 
 ## Plots
 
 The PNG files in `doc/img/` are written by `doc/datasheet_plots.py` (`make datasheet`) from the CI
-run's `build/signoff/altsen` and from `build/signoff/access-schematic`.
+run's `build/signoff/altsen` (the CI run of 604bdaa) and from `build/signoff/access-schematic`
+(`make access-schematic` at d42b003).
