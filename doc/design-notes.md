@@ -214,12 +214,14 @@ WL falls, WD or WDB in a read, CS and CSB not complementary when WL rises, or an
 Since the core keeps its typical parameters, the slow and fast runs check order and protocol only.
 
 The kit's latch model gives its hold as a `$setuphold` with delayed signals, which Icarus does not
-run, and the flow's SDF has no timing checks, so in Icarus a latch follows D until GATE falls at its
-pin: a zero hold where the Liberty gives a negative one. The window's margin in Icarus was measured
+run, and the bench drops the SDF's timing checks (Icarus does not run them and warns about each),
+so in Icarus a latch follows D until GATE falls at its pin: a zero hold where the Liberty gives a
+negative one. The window's margin in Icarus was measured
 on copies of `benches/ctrl_sim/ctrl_tb.sv` with HOLD lowered, compiled as the gates_slow run (the
 routed netlist with the flow's slow SDF at maximum) of `signoff sim signoff/altsen.toml ctrl_sim` at
-commit d42b003: HOLD 0.098 ns gave 0 failures, 0.096 ns 160, 0.094 ns 640 and 0.080 ns 4076. So Icarus leaves 2 to 4 ps at the pins where STA, with its 5% derate, leaves
--0.5 ps before the Liberty's hold time: the two agree on the race at the pins, and the margin of
+commit d42b003: HOLD 0.098 ns gave 0 failures, 0.096 ns 160, 0.094 ns 640 and 0.080 ns 4076. So
+Icarus leaves 2 to 4 ps at the pins where STA, with its 5% derate, leaves -0.5 ps before the
+Liberty's hold time: the two agree on the race at the pins, and the margin of
 the 0.1 ns window is the latch's negative hold, 43 ps at slow and 81 ps at fast in STA. The access
 bench's windowed reads hold their inputs only that long on transistors and read right at every
 corner and crossing.
