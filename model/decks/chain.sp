@@ -155,7 +155,8 @@ XL3 lq3 lqn3 0 q3 vddb vddb 0 sg13g2_dfrbp_1
 CQ3 q3 0 20f
 
 * Keep the sign-off's reltol=1e-4, as the other model decks do. At the whole-macro decks' 1e-3
-* every edge comes out 2.7 to 4.0% later at tt, and at 1e-5 at most 0.7% earlier.
+* every edge comes out 2.9 to 3.9% later at tt, and at 1e-5 0.4 to 0.7% earlier (this deck in
+* ngspice by hand at 153297f).
 * At that reltol the sparse solver found no operating point at ss_cold (timestep too small at the
 * first point); KLU with 1000 operating-point iterations finds it at every corner, and at tt gives
 * the same edges to the last printed digit.

@@ -216,8 +216,7 @@ Since the core keeps its typical parameters, the slow and fast runs check order 
 The kit's latch model gives its hold as a `$setuphold` with delayed signals, which Icarus does not
 run, and the bench drops the SDF's timing checks (Icarus does not run them and warns about each),
 so in Icarus a latch follows D until GATE falls at its pin: a zero hold where the Liberty gives a
-negative one. The window's margin in Icarus was measured
-on copies of `benches/ctrl_sim/ctrl_tb.sv` with HOLD lowered, compiled as the gates_slow run (the
+negative one. The window's margin in Icarus was measured on copies of `benches/ctrl_sim/ctrl_tb.sv` with HOLD lowered, compiled as the gates_slow run (the
 routed netlist with the flow's slow SDF at maximum) of `signoff sim signoff/altsen.toml ctrl_sim` at
 commit d42b003: HOLD 0.098 ns gave 0 failures, 0.096 ns 160, 0.094 ns 640 and 0.080 ns 4076. So
 Icarus leaves 2 to 4 ps at the pins where STA, with its 5% derate, leaves -0.5 ps before the
@@ -270,7 +269,7 @@ access gates and wire, and the macro's wire estimates on the column lines. Its e
 against 0.997 ns), and model_agreement at tt moved from 3.68% to 4.54% (`signoff sim
 signoff/altsen.toml model --corner tt`, commit d42b003 before and 153297f after, extracted core).
 The edges differ by the solver alone: run at the whole-macro decks' reltol of 1e-3, the new deck
-gives the old edges to within 1 ps (t_clk_wl 0.37607 ns), and at 1e-5 they move 0.4% earlier than at the
+gives the old edges to within 1 ps (t_clk_wl 0.37607 ns), and at 1e-5 they move 0.4 to 0.7% earlier than at the
 sign-off's 1e-4 (ngspice by hand on the deck of 153297f as the model bench wrote it at tt). So the
 whole-macro access bench, which runs at 1e-3 for time, times the control edges about 3% late, and
 the model's shortfall against it is that much larger than against the transistors.
@@ -331,14 +330,16 @@ the commit's tree for the run and not committed in that form.
   them. `ngspice -b benches/ctrl_leak_states.sp` (commit 3e10924, routed netlist, operating points
   at ff_hot) steps the controller through all 2048 idle states: 1150.1 nA with every pin low,
   1246.0 nA with every pin high (the worst), median 1187.2 nA. The bench holds the worst state.
-- Attempt 6. The four csa enables leaked 44 nA each from DL's precharge through the open column
-  (csa_op's operating point at ff_hot, schematic). Stacking a second device on SE (6a) cut that
-  but made SE slower, and read access at ss_cold went from 2.102 to 2.151 ns (schematic). PCHB is
+- Attempt 6. Each csa enable leaked about 44 nA from DL's precharge through the open column (an
+  operating point of one group at ff_hot, ngspice by hand on the schematic of be59401; the design
+  review's Review of the first cut, F2, gives 45 nA). Stacking a second device on SE (6a) cut that
+  but made SE slower, and read access at ss_cold went from 2.102 to 2.151 ns (`signoff sim
+  signoff/altsen.toml access --corner ss_cold --schematic` on be59401 and with each change). PCHB is
   already high when SE rises, so a switch on PCHB (6b) stacks the enable at no cost to SE's load
   and gave 2.110 ns. Smaller devices (6d) leak less, and the enable and switch drop 13 mV at
   ss_cold against 6 mV for the enable alone (csa_op, schematic); read access at ss_cold is 2.111 ns
   (schematic) and 2.474 ns (extracted, commit d42b003). The write driver's stack halves its
-  leakage (3.5 against 7.5 nA a side), and CLMPB's `inv_4`, idle low, drew 18 nA more than an
+  leakage (3.5 against 7.5 nA a side, the same kind of operating point by hand), and CLMPB's `inv_4`, idle low, drew 18 nA more than an
   `inv_2`. CLMPB rises only in writes, which have the whole high phase.
 
 `make access-mismatch` runs the access bench at ss_cold with 10 fixed mismatch seeds. On attempt 3
