@@ -48,7 +48,10 @@ tests), the layout rules 0.2 s, colgroup's sign-off 136 s of benches, 7 s of DRC
 planted fault, and altsen's 2288 s of benches and 557 s of planted faults. The CPU time is over the
 200 CPU-minutes that a 2-core machine allows; the next issue brings it down. The run before it, of
 9907756, ended SIGNOFF FAIL: the model's new control deck found no operating point at ss_cold
-(design notes, Model), which 604bdaa repaired; every other row gave the same figure in both.
+(design notes, Model), which 604bdaa repaired; every other row gave the same figure in both. The
+whole `.ci/run` ran again in a fresh clone of 462ff3d, whose changes since 604bdaa are documents and
+comments: exit 0, both SIGNOFF PASS, every row's figure the same, in 49 min 40 s of wall time and
+275 min 28 s of user plus 1 min 4 s of system CPU time.
 
 "Extracted" is the whole macro on transistors with the drawn column group's extraction and the
 controller's routed netlist, as CI judges it (the sign-off's table says "on the schematic" because
