@@ -14,7 +14,7 @@ BITS = 4
 
 
 def read_reads(path):
-    """[(time_s, [q0, q1, q2, q3] expected)] from a reads file."""
+    """[(time_s, [q0, q1, q2, q3] expected, or None for a write)] from a reads file."""
     try:
         with open(path) as fh:
             lines = fh.read().splitlines()
@@ -25,17 +25,17 @@ def read_reads(path):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
-        m = re.fullmatch(r"([-+0-9.eE]+)\s+([01]{%d})" % BITS, text)
+        m = re.fullmatch(r"([-+0-9.eE]+)\s+([01]{%d}|write)" % BITS, text)
         if not m:
-            raise MeasError("%s:%d: expected '<time in ns> <%d binary digits>', got: %s"
+            raise MeasError("%s:%d: expected '<time in ns> <%d binary digits>' or '<time in ns> write', got: %s"
                             % (path, lineno, BITS, text[:80]))
         try:
             t = float(m.group(1)) * NS
         except ValueError:
             raise MeasError("%s:%d: unparsed time: %s" % (path, lineno, m.group(1)))
         word = m.group(2)
-        reads.append((t, [int(c) for c in reversed(word)]))   # word is q3 first
-    if not reads:
+        reads.append((t, None if word == "write" else [int(c) for c in reversed(word)]))   # q3 first
+    if not any(expect is not None for _, expect in reads):
         raise MeasError("%s: no reads listed" % path)
     return reads
 
@@ -209,14 +209,15 @@ def se_figures(tab, t, clk_edges, vdd):
 def main(argv=None):
     ap = argparse.ArgumentParser(
         prog="python3 -m meas.access", description=__doc__,
-        epilog="Prints read_errors, access_ns (CLK edge to the last 50% crossing of Q, worst over all "
-               "bits that moved; 'failed' on any wrong bit), reads, the chain margins "
+        epilog="Prints read_errors (a bit read wrong, or a Q that crosses vdd/2 in a read where its "
+               "bit holds, more than once where it changes, or at all in a listed write), access_ns (CLK edge to the 50% "
+               "crossing of Q, worst over all bits that moved; 'failed' on any wrong bit), reads, the chain margins "
                "(lat_after_wl_ns, lat_fall_before_wl_ns, wl_fall_before_pchb_ns, clk_to_wl_ns), the "
                "column margins (csb_before_wl_ns, cs_before_wl_ns, csb_before_wd_ns, cs_before_wd_ns) "
                "and se_rise_ns, se_after_wl_ns, each where its columns exist.")
     ap.add_argument("file", help="wrdata file: time clk q0..q3 [wl lat pchb]")
     ap.add_argument("--vdd", type=float, required=True, help="supply in volts; 50%% is vdd/2")
-    ap.add_argument("--reads", required=True, help="reads file: '<edge ns> <q3..q0>' a line")
+    ap.add_argument("--reads", required=True, help="reads file: '<edge ns> <q3..q0>' a read or '<edge ns> write' a line")
     args = ap.parse_args(argv)
     if not args.vdd > 0:
         raise MeasError("--vdd must be positive")
@@ -251,6 +252,17 @@ def main(argv=None):
         if t[-1] < ts:
             raise MeasError("data end at %.3f ns, before the read at %.3f ns is sampled (%.3f ns)"
                             % (t[-1] / NS, edge / NS, ts / NS))
+        # Hold Q through a write
+        if expect is None:
+            for i, q in enumerate(qs):
+                ct, _ = crossings(t, q, half)
+                ct = ct[(ct >= edge) & (ct < end)]
+                if len(ct):
+                    errors += 1
+                    note(PROG, "write at %.3f ns: q%d crosses vdd/2 %d times at %s ns, where it holds"
+                         % (edge / NS, i, len(ct), ", ".join("%.3f" % (c / NS) for c in ct)))
+            continue
+
         got, acc = [], []
         for i, q in enumerate(qs):
             ct, _ = crossings(t, q, half)
@@ -260,9 +272,19 @@ def main(argv=None):
             bit = 1 if v > half else 0
             ok = bit == expect[i] and not (0.2 * args.vdd < v < 0.8 * args.vdd)
             if not ok:
-                errors += 1
                 note(PROG, "read at %.3f ns: q%d = %.3f V at %.3f ns, expected %d"
                      % (edge / NS, i, v, ts / NS, expect[i]))
+
+            # Count a bit that holds and crosses, or that changes and crosses more than once
+            held = (value_at(t, q, edge) > half) == bool(expect[i])
+            allowed = 0 if held else 1
+            if ok and len(ct) > allowed:
+                ok = False
+                note(PROG, "read at %.3f ns: q%d crosses vdd/2 %d times at %s ns, where it %s"
+                     % (edge / NS, i, len(ct), ", ".join("%.3f" % (c / NS) for c in ct),
+                        "holds its value" if held else "changes once"))
+            if not ok:
+                errors += 1
             got.append(bit)
             if acc[-1] is not None and (worst is None or acc[-1] > worst[0]):
                 worst = (acc[-1], edge, i)
@@ -280,7 +302,7 @@ def main(argv=None):
     else:
         note(PROG, "worst access: q%d of the read at %.3f ns" % (worst[2], worst[1] / NS))
         emit("access_ns", worst[0] / NS)
-    print("reads = %d" % len(reads))
+    print("reads = %d" % sum(expect is not None for _, expect in reads))
     chain_margins(tab, t, clk_edges, half)
     column_margins(tab, t, clk_edges, args.vdd)
     se_figures(tab, t, clk_edges, args.vdd)

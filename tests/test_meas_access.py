@@ -106,13 +106,71 @@ def test_worst_access(tmp_path, d1, d2, worst):
     assert "lat_after_wl_ns" not in figs        # no chain columns, no margins
 
 
-def test_glitch_counts_last_crossing(tmp_path):
+def test_glitch_in_held_bit_is_an_error(tmp_path):
+    # q1 holds 1 from the read at 22 ns into the read at 30 ns, and dips and returns there; this
+    # case once passed with the last crossing as its access
     moves = default_moves()
-    moves[1] += [(30 + 2.0, 0.0), (30 + 2.3, VDD)]    # q1 dips and returns in the third read
+    moves[1] += [(30 + 2.0, 0.0), (30 + 2.3, VDD)]
     rc, figs, err = access(*bench(tmp_path, moves))
     assert rc == 0, err
+    assert figs["read_errors"] == 1
+    assert figs["access_ns"] == "failed"
+    assert "q1 crosses vdd/2 2 times" in err
+
+
+@pytest.mark.parametrize("bit", [0, 2])
+def test_pulse_in_repeated_read_is_an_error(tmp_path, bit):
+    # two reads of 0101; in the second, q0 or q2 is pulled to 0 V from 1.0 to 1.6 ns after CLK
+    moves = {0: [(14 + 1.2, VDD)], 2: [(14 + 1.5, VDD)]}
+    moves[bit] += [(22 + 1.0, 0.0), (22 + 1.6, VDD)]
+    rc, figs, err = access(*bench(tmp_path, moves, reads=[(14, "0101"), (22, "0101")]))
+    assert rc == 0, err
+    assert figs["read_errors"] == 1
+    assert figs["access_ns"] == "failed"
+    assert "q%d crosses vdd/2 2 times" % bit in err
+
+
+@pytest.mark.parametrize("bit,read", [(1, 22), (3, 22), (0, 14)])
+def test_second_crossing_of_changing_bit_is_an_error(tmp_path, bit, read):
+    # the bit reaches its new value, turns back and returns: three crossings in one read
+    moves = default_moves()
+    level = dict(moves[bit])
+    first = min(tc for tc, _ in moves[bit] if read <= tc < read + 8)
+    new = level[first]
+    moves[bit] += [(first + 0.4, VDD - new), (first + 0.7, new)]
+    rc, figs, err = access(*bench(tmp_path, moves))
+    assert rc == 0, err
+    assert figs["read_errors"] == 1
+    assert figs["access_ns"] == "failed"
+    assert "q%d crosses vdd/2 3 times" % bit in err
+
+
+def test_one_crossing_of_changing_bit_passes(tmp_path):
+    rc, figs, err = access(*bench(tmp_path, default_moves()))
+    assert rc == 0, err
     assert figs["read_errors"] == 0
-    assert figs["access_ns"] == pytest.approx(2.3, abs=1e-3)
+    assert "crosses" not in err
+
+
+@pytest.mark.parametrize("glitch", [None, 0, 3])
+def test_write_holds_q(tmp_path, glitch):
+    # the cycle at 30 ns is listed as a write: Q must not cross vdd/2 in it
+    moves = default_moves()
+    if glitch is not None:
+        held = moves[glitch][-1][1]
+        moves[glitch] += [(30 + 2.0, VDD - held), (30 + 2.5, held)]
+    wr, rd = bench(tmp_path, moves, reads=[(14, "0101"), (22, "1010")])
+    rd.write_text(rd.read_text() + "29.95 write\n")
+    rc, figs, err = access(wr, rd)
+    assert rc == 0, err
+    assert figs["reads"] == 2
+    if glitch is None:
+        assert figs["read_errors"] == 0
+        assert figs["access_ns"] == pytest.approx(1.50, abs=1e-3)
+    else:
+        assert figs["read_errors"] == 1
+        assert figs["access_ns"] == "failed"
+        assert "write at 30.000 ns: q%d crosses vdd/2 2 times" % glitch in err
 
 
 def test_wrong_bit_fails_access(tmp_path):
@@ -211,7 +269,8 @@ def test_chain_stuck_wordline(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["missing", "no_q3", "garbled", "nan", "short", "reads_garbled",
-                                  "reads_missing", "reads_empty", "no_edge_near", "not_time"])
+                                  "reads_missing", "reads_empty", "no_edge_near", "not_time",
+                                  "write_garbled", "writes_only"])
 def test_bad_input_fails(tmp_path, case):
     wr, rd = bench(tmp_path, default_moves())
     if case == "missing":
@@ -239,6 +298,10 @@ def test_bad_input_fails(tmp_path, case):
         rd.write_text("# nothing\n")
     elif case == "no_edge_near":
         rd.write_text("18 0101\n")
+    elif case == "write_garbled":
+        rd.write_text("14 0101\n22 writes\n")
+    elif case == "writes_only":
+        rd.write_text("14 write\n22 write\n")
     elif case == "not_time":
         text = wr.read_text().replace("time", "v-sweep", 1)
         wr.write_text(text)
