@@ -6,12 +6,16 @@ from pathlib import Path
 PERIOD = 8.0      # ns, 125 MHz
 FIRST = 6.0       # ns: the first rising edge, after a CLK-low phase that opens the input latches
 EDGE = 0.1        # ns, rise and fall of every bench source
-SETUP = 0.5       # ns: inputs valid this long before the rising edge in the windowed reads
+SETUP = 0.5       # ns: inputs valid this long before the rising edge in the windowed cycles
 HOLD = 0.1        # ns: and this long after it at the macro's pins; no longer than the fastest
                   # clock-to-Q of a kit flip-flop (sg13g2_dfrbp_1, fast Liberty at 1.32 V -40 C:
                   # 0.119 ns at its smallest load and slew), so a processor's flip-flops on the same
                   # clock can drive it
-BUFFER_SKEW = 0.006  # ns: the slowest input buffer (buf_1) less the CLK buffer (buf_8), 50% to 50%
+# CLK's rising ramp at the pin, 0 to 100%, where the pins are driven through a resistor: the
+# datasheet's transition range is 0.04 to 0.2 ns from 10 to 90%, which a linear ramp spans in 0.8 of
+# its length
+SHARP_RAMP = 0.05
+SLOW_RAMP = 0.25
 WORDS = 64
 # Pins held in standby by the leakage bench: every one high, the idle state that leaks most (a sweep
 # of the routed controller's 2048 idle states at ff, 1.32 V, 105 C, benches/ctrl_leak_states.sp)
@@ -36,10 +40,22 @@ def bits(value, n):
 class Stimulus:
     """The macro's inputs, cycle by cycle; each cycle is (kind, word, data) with kind 'w' or 'r'."""
 
-    def __init__(self, cycles, windowed=(), standby=None):
+    def __init__(self, cycles, windowed=(), standby=None, slow=(), direct=False):
+        if (windowed or slow) and not direct:
+            raise ValueError("windowed cycles and slow CLK edges need the pins driven through resistors")
         self.cycles = cycles
         self.windowed = set(windowed)
         self.standby = standby
+        self.slow = set(slow)
+        self.direct = direct
+
+    def ramp(self, k):
+        """CLK's rising ramp in cycle k at the pin (direct drive), ns."""
+        return SLOW_RAMP if k in self.slow else SHARP_RAMP
+
+    def clk_mid(self, k):
+        """Where CLK crosses 50% at the pin in cycle k, ns after rise(k)."""
+        return self.ramp(k) / 2
 
     def end(self):
         return rise(len(self.cycles)) + 2.0
@@ -58,12 +74,15 @@ class Stimulus:
         for k, (kind, word, data) in enumerate(self.cycles):
             we = int(kind == "w")
             if k in self.windowed:
-                # Valid only from SETUP before the edge to HOLD after it; around that window the inputs
-                # ask for a write of the complement to another word, which a late latch would take.
-                junk = (word ^ 0b101010, 0b1111 ^ data, 1)
+                # Valid only from SETUP before the edge to HOLD after it. Around that window every
+                # address bit, every data bit and WE take the other value: a read is wrapped in a write
+                # of the complement to the complement word, and a write in a read of that word.
+                junk = (word ^ (WORDS - 1), 0b1111 ^ data, 1 - we)
+                # The pins are driven through a resistor, so each 50% crossing lies on the window
+                edge = rise(k) + self.clk_mid(k)
                 put(max(0.0, rise(k) - PERIOD / 2), *junk)
-                put(rise(k) - SETUP - EDGE, word, data, we)
-                put(rise(k) + HOLD - BUFFER_SKEW, *junk)
+                put(edge - SETUP - EDGE / 2, word, data, we)
+                put(edge + HOLD - EDGE / 2, *junk)
             else:
                 put(max(0.0, rise(k) - PERIOD / 2), word, data, we)
 
@@ -86,13 +105,15 @@ def pwl(points, name):
     return "V%s %ss 0 PWL(%s)" % (name, name.lower(), body)
 
 
-def clock(cycles, end):
+def clock(stim, end):
     points = ["0 0"]
-    for k in range(cycles + 1):
+    for k in range(len(stim.cycles) + 1):
         t = rise(k)
         if t > end:
             break
-        points += ["%.6gn 0" % t, "%.6gn {vdd}" % (t + EDGE), "%.6gn {vdd}" % (t + PERIOD / 2), "%.6gn 0" % (t + PERIOD / 2 + EDGE)]
+        up = stim.ramp(k) if stim.direct else EDGE
+        down = SHARP_RAMP if stim.direct else EDGE
+        points += ["%.6gn 0" % t, "%.6gn {vdd}" % (t + up), "%.6gn {vdd}" % (t + PERIOD / 2), "%.6gn 0" % (t + PERIOD / 2 + down)]
     return "VCLK clks 0 PWL(%s)" % " ".join(points)
 
 
@@ -122,13 +143,24 @@ def drivers(stim, plan, core=False):
                  "VDDC vddc 0 {vdd}", "VDDA vdda 0 {vdd}", "VDDP vddp 0 {vdd}"]
     else:
         lines = ["* supplies: the macro's own, and the bench drivers' and loads' apart", "VDD vdd 0 {vdd}"]
-    lines += ["VDDB vddb 0 {vdd}", "", "* inputs from PWL sources with 100 ps edges, through kit buffers"]
+    lines += ["VDDB vddb 0 {vdd}", ""]
+    if stim.direct:
+        lines.append("* inputs from PWL sources through about 50 ohm of the kit's rsil each: 100 ps edges, and")
+        lines.append("* CLK rising in %g or %g ns (0.04 or 0.2 ns from 10 to 90%%)" % (SHARP_RAMP, SLOW_RAMP))
+    else:
+        lines.append("* inputs from PWL sources with 100 ps edges, through kit buffers")
     lines += ["* " + line for line in plan]
-    lines.append(clock(len(stim.cycles), stim.end()))
-    lines.append("XBCLK clk clks vddb 0 sg13g2_buf_8")
+    lines.append(clock(stim, stim.end()))
+    if stim.direct:
+        lines.append("XRCLK clks clk 0 rsil w=1u l=6u")
+    else:
+        lines.append("XBCLK clk clks vddb 0 sg13g2_buf_8")
     for name, points in stim.waves().items():
         lines.append(pwl(points, name))
-        lines.append("XB%s %s %ss vddb 0 sg13g2_buf_1" % (name, name.lower(), name.lower()))
+        if stim.direct:
+            lines.append("XR%s %ss %s 0 rsil w=1u l=6u" % (name, name.lower(), name.lower()))
+        else:
+            lines.append("XB%s %s %ss vddb 0 sg13g2_buf_1" % (name, name.lower(), name.lower()))
     pins = "clk a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 we q0 q1 q2 q3"
     lines += ["", "* the macro"]
     if core:
@@ -198,73 +230,121 @@ def read_checks(stim, prefix="r"):
     return lines
 
 
-def access_deck():
-    w0, w1 = 20, 21          # row 5, columns 0 and 1: one wordline, opposite data in every bit
-    d0, d1 = 0b0101, 0b1010
-    cycles = [("w", w0, d0), ("w", w1, d1),
-              ("r", w0, d0), ("r", w0, d0), ("r", w1, d1), ("r", w0, d0),
-              ("r", w1, d1), ("r", w0, d0), ("r", w1, d1), ("r", w0, d0)]
-    stim = Stimulus(cycles, windowed=range(6, 10))
-    plan = [
-        "writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same word",
-        "twice and opposite words back to back, so each bit moves both ways. Reads 6 to 9 hold their",
-        "inputs only from 0.5 ns before CLK to 0.1 ns after it at the macro's pins, with a write of the",
-        "complement to another word on either side; reads 8 and 9 return opposite words, so a late WE",
-        "latch would show.",
-    ]
+# Walking address: word 0 and the six words one address bit away from it, each with its own data,
+# so that a stuck or doubly selected address bit and any swap of two data bits change a word read
+# back (tests/test_checkerboard_replay.py replays the deck against planted faults).
+TAIL = [(0, 0b0000), (1, 0b0001), (2, 0b0010), (4, 0b0100), (8, 0b1000), (16, 0b0011), (32, 0b0110)]
 
-    def start(row, col):
-        # cells of words 20 and 21 start opposite to what is written; the rest of their columns oppose the read
-        for word, data in ((w0, d0), (w1, d1)):
-            for i, (r, c) in enumerate(word_cells(word)):
-                if c == col:
-                    return 1 - ((data >> i) & 1)
-        return (row + col) % 2
+W0, W1 = 20, 21              # row 5, columns 0 and 1: one wordline, opposite data in every bit
+D0, D1 = 0b0101, 0b1010
 
-    lines = header("Altsen access bench") + drivers(stim, plan)
-    lines += ["", "* cell states at the start: the other cells of both columns oppose the read"]
-    lines += initial_cells(start)
-    inner = ["wl5", "lat", "pchb", "se", "wd0", "wdb0"] + ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)]
+
+def access_cycles():
+    """(cycles, windowed, slow): two writes and six reads with the inputs held the whole cycle, then
+    the walking address written and read back with the inputs held only in the window."""
+    cycles = [("w", W0, D0), ("w", W1, D1),
+              ("r", W0, D0), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0)]
+    first = len(cycles)
+    cycles += [("w", w, d) for w, d in TAIL] + [("r", w, d) for w, d in TAIL]
+    windowed = range(first, len(cycles))
+    # CLK rises slowly in every other windowed write and in the other words' reads
+    slow = [first + k for k in range(0, len(TAIL), 2)] + [first + len(TAIL) + k for k in range(1, len(TAIL), 2)]
+    return cycles, windowed, slow
+
+
+def access_start(row, col):
+    """Cell states at the start of the access bench. Each walking-address word and its complement
+    word hold the complement of what is written, so a write that is lost or lands on the complement
+    word reads back wrong; the other cells of the columns of words 20 and 21 oppose their reads."""
+    word = 4 * row + col % 4
+    for w, d in TAIL:
+        if word in (w, (WORDS - 1) ^ w):
+            return 1 - ((d >> (col // 4)) & 1)
+    for w, d in ((W0, D0), (W1, D1)):
+        for i, (r, c) in enumerate(word_cells(w)):
+            if c == col:
+                return 1 - ((d >> i) & 1)
+    return (row + col) % 2
+
+
+def reads_file(stim):
+    """Each read as (CLK rising edge in ns, expected word q3..q0), and each write after the first
+    read as (edge, 'write'), for meas/access.py."""
+    lines, reading = [], False
+    for k, (kind, word, data) in enumerate(stim.cycles):
+        if kind == "r":
+            reading = True
+            lines.append("%.6g %s" % (rise(k), format(data, "04b")))
+        elif reading:
+            lines.append("%.6g write" % rise(k))
+    return "\n".join(lines) + "\n"
+
+
+def access_bench(title, cycles, windowed, slow, plan, inner):
+    stim = Stimulus(cycles, windowed=windowed, slow=slow, direct=True)
+    lines = header(title) + drivers(stim, plan)
+    lines += ["", "* cell states at the start: the written words and their complements hold the complement of",
+              "* what is written; the other cells of the columns of words 20 and 21 oppose their reads"]
+    lines += initial_cells(access_start)
     saves = ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"] + ["v(xmac.xcore.%s)" % n for n in inner]
     lines += options(stim, saves)
-    reads = ["%.6g %s" % (rise(k), format(data, "04b")) for k, (kind, word, data) in enumerate(cycles) if kind == "r"]
+    reads = reads_file(stim)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata access.txt " + " ".join(saves),
-              ".endc", "", "* reads (CLK rising edge in ns, expected word q3..q0) for meas/access.py:",
-              *("* read " + line for line in reads), ".end"]
-    return "\n".join(lines) + "\n", "\n".join(reads) + "\n"
+              ".endc", "", "* reads (CLK rising edge in ns, expected word q3..q0) and writes for meas/access.py:",
+              *("* read " + line for line in reads.splitlines()), ".end"]
+    return "\n".join(lines) + "\n", reads
 
 
-# Walking-address tail: word 0 and the six words one address bit away from it, each with its own
-# data, so that a stuck or doubly selected address bit and any swap of two data bits change a word
-# read back (tests/test_checkerboard_replay.py replays the deck against planted faults).
-TAIL = [(0, 0b0000), (1, 0b0001), (2, 0b0010), (4, 0b0100), (8, 0b1000), (16, 0b0011), (32, 0b0110)]
+def access_deck():
+    cycles, windowed, slow = access_cycles()
+    plan = [
+        "writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same word",
+        "twice and opposite words back to back, so each bit moves both ways. Then writes 0000 to word 0",
+        "and 0001, 0010, 0100, 1000, 0011, 0110 to words 1, 2, 4, 8, 16 and 32, and reads all seven",
+        "back, with the inputs valid only from 0.5 ns before CLK to 0.1 ns after it at the macro's",
+        "pins. Around that window every address bit, data bit and WE take the other value. CLK rises",
+        "in 0.2 ns in the writes of words 0, 2, 8 and 32 and in the reads of words 1, 4 and 16.",
+    ]
+    inner = ["wl5", "lat", "pchb", "se", "wd0", "wdb0"] + ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)]
+    return access_bench("Altsen access bench", cycles, windowed, slow, plan, inner)
+
+
+def model_access_deck():
+    """The access bench's first eight cycles alone, for the model's comparison at tt."""
+    cycles = access_cycles()[0][:8]
+    plan = [
+        "writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same word",
+        "twice and opposite words back to back, so each bit moves both ways: the access bench's first",
+        "eight cycles",
+    ]
+    return access_bench("Altsen model: transistor access", cycles, (), (), plan, ["wl5", "lat", "pchb"])
 
 
 def checkerboard_cycles():
-    """(cycles, index of the first tail cycle): checkerboard writes and reads, then the tail."""
+    """Checkerboard writes to all 64 words, then reads of all 64."""
     cycles = [("w", w, 0b1111 * checker_bit(w)) for w in range(WORDS)]
     cycles += [("r", w, 0b1111 * checker_bit(w)) for w in range(WORDS)]
-    tail = len(cycles)
-    cycles += [("w", w, d) for w, d in TAIL] + [("r", w, d) for w, d in TAIL]
-    return cycles, tail
+    return cycles
+
+
+# The checkerboard's figures are counts of wrong bits, not times, so it runs with a looser
+# tolerance and a 1 ns step cap.
+CHECKER_SOLVER = ".options method=gear reltol=2e-3 klu"
+CHECKER_CAP = "1n"
 
 
 def checkerboard_deck():
-    cycles, tail = checkerboard_cycles()
-    flips_at = rise(tail) - 0.5
+    cycles = checkerboard_cycles()
+    flips_at = rise(len(cycles)) - 0.5
     stim = Stimulus(cycles)
-    plan = [
-        "checkerboard into all 64 words and back, then a walking address: 0000 to word 0 and 0001,",
-        "0010, 0100, 1000, 0011, 0110 to words 1, 2, 4, 8, 16 and 32, and all seven read back. The",
-        "address changes at the falling edge.",
-    ]
+    plan = ["checkerboard into all 64 words and back; the address changes at the falling edge"]
     lines = header("Altsen checkerboard bench") + drivers(stim, plan)
     lines += ["", "* every cell starts at the complement of its checkerboard value, so each write flips it"]
     lines += initial_cells(lambda r, c: 1 - (r + c) % 2)
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd)"] + ["v(%s)" % cell_node(r, c) for r in range(16) for c in range(16)]
-    lines += options(stim, saves)
-    lines += ["", "* errors: wrong bits over all 71 reads; flips: cells off the checkerboard after its reads"]
+    lines += ["", CHECKER_SOLVER, ".save " + " ".join(saves), ".tran 20p %.6gn 0 %s" % (stim.end(), CHECKER_CAP)]
+    lines += ["", "* errors: wrong bits over all 64 reads; flips: cells off the checkerboard after its reads"]
     lines += [".control", "run", "meas tran vddlevel find v(vdd) at=1n", "let vhalf = vddlevel / 2"]
     lines += read_checks(stim)
     lines += ["let flips = 0"]
@@ -321,15 +401,23 @@ def leakage_deck():
     return "\n".join(lines) + "\n"
 
 
-def main(folder):
-    folder = Path(folder)
+READS_TITLE = "# Generated by benches/make_decks.py: CLK rising edge (ns), expected word q3..q0 or write\n"
+
+
+def main(folder, model_folder):
+    folder, model_folder = Path(folder), Path(model_folder)
     access, reads = access_deck()
     (folder / "access.sp").write_text(access)
-    (folder / "access.reads").write_text("# Generated by benches/make_decks.py: CLK rising edge (ns), expected word q3..q0\n" + reads)
+    (folder / "access.reads").write_text(READS_TITLE + reads)
+    access, reads = model_access_deck()
+    (model_folder / "access.sp").write_text(access)
+    (model_folder / "access.reads").write_text(READS_TITLE + reads)
     (folder / "checkerboard.sp").write_text(checkerboard_deck())
     (folder / "power.sp").write_text(power_deck())
     (folder / "leakage.sp").write_text(leakage_deck())
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
+    here = Path(__file__).parent
+    main(sys.argv[1] if len(sys.argv) > 1 else here,
+         sys.argv[2] if len(sys.argv) > 2 else here.parent / "model" / "decks")

@@ -40,14 +40,21 @@ ITEST BLB0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(q) v(vdd) vssc0#branch
-* sweep a test current with every wordline low; q crosses vdd/2 at the offset
-dc ITEST -50u 50u 0.1u
+* sweep a test current with every wordline low, over the whole range in 2 uA steps and then in
+* 0.1 uA steps around the crossing; q crosses vdd/2 at the offset
+dc ITEST -50u 50u 2u
+wrdata offset_coarse.txt v(q)
+let vddv = v(vdd)[0]
+let vhalf = vddv / 2
+meas dc coarse_crossing_a when v(q)=$&vhalf
+let fine_low = coarse_crossing_a - 2u
+let fine_high = coarse_crossing_a + 2u
+dc ITEST $&fine_low $&fine_high 0.1u
 wrdata offset_sweep.txt v(q)
 * read the open cell's current through its column's own VSS source
 alter ITEST dc = 0
-let vddv = v(vdd)[0]
 alter VWL0 dc = vddv
-tran 10p 3n
+tran 100p 3n
 let icell = vssc0#branch
 wrdata offset_icell.txt icell
 let icell_end = icell[length(icell)-1]

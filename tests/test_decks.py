@@ -4,6 +4,8 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("make_decks", ROOT / "benches" / "make_decks.py")
 make_decks = importlib.util.module_from_spec(spec)
@@ -11,9 +13,12 @@ spec.loader.exec_module(make_decks)
 
 
 def test_committed_decks_are_generated(tmp_path):
-    make_decks.main(tmp_path)
+    (tmp_path / "model").mkdir()
+    make_decks.main(tmp_path, tmp_path / "model")
     for name in ("access.sp", "access.reads", "checkerboard.sp", "power.sp", "leakage.sp"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+    for name in ("access.sp", "access.reads"):
+        assert (tmp_path / "model" / name).read_text() == (ROOT / "model" / "decks" / name).read_text(), name
 
 
 def test_checkerboard_bits():
@@ -39,23 +44,69 @@ def test_level_at(tmp_path):
     assert [level(make_decks.rise(k)) for k in range(3)] == [1, 0, 1]
 
 
-def test_windowed_inputs_change_right_after_hold():
-    cycles = [("r", 20, 5)]
-    stim = make_decks.Stimulus(cycles, windowed=[0])
-    we = stim.waves()["WE"]
-    edge = make_decks.rise(0)
-    # WE is 1 (a junk write) except from SETUP before the edge to HOLD after it
-    times = [t for t, v in we if v == 0]
-    assert any(abs(t - (edge - make_decks.SETUP - make_decks.EDGE)) < 1e-9 for t in times)
-    assert (edge + make_decks.HOLD - make_decks.BUFFER_SKEW, 1) in we
+def pwl_level(points, t):
+    value = points[0][1]
+    for when, new in points:
+        if when <= t:
+            value = new
+    return value
 
 
-def test_windowed_reads_alternate():
-    """Reads 8 and 9 of the access bench return opposite words, so a late WE would show."""
+@pytest.mark.parametrize("kind,slow", [("r", False), ("w", False), ("r", True), ("w", True)])
+def test_windowed_inputs_move_at_the_window(kind, slow):
+    """Every input takes the other value outside the window, and its ramp is centred on the window's
+    ends at the pins: 0.5 ns before CLK's 50% point and 0.1 ns after it."""
+    stim = make_decks.Stimulus([(kind, 20, 5)], windowed=[0], slow=[0] if slow else [], direct=True)
+    waves = stim.waves()
+    ramp = make_decks.SLOW_RAMP if slow else make_decks.SHARP_RAMP
+    edge = make_decks.rise(0) + ramp / 2
+    inside = {name: pwl_level(points, edge) for name, points in waves.items()}
+    assert [inside["A%d" % i] for i in range(6)] == [0, 0, 1, 0, 1, 0]
+    assert inside["WE"] == int(kind == "w")
+    for name, points in waves.items():
+        changes = sorted(t for t, v in points)
+        start = edge - make_decks.SETUP - make_decks.EDGE / 2
+        stop = edge + make_decks.HOLD - make_decks.EDGE / 2
+        assert any(abs(t - start) < 1e-9 for t in changes), name
+        assert any(abs(t - stop) < 1e-9 for t in changes), name
+        assert pwl_level(points, stop + 1.0) == 1 - inside[name], name
+        assert pwl_level(points, start - 1.0) == 1 - inside[name], name
+
+
+def test_windowed_cycles_need_direct_drive():
+    with pytest.raises(ValueError):
+        make_decks.Stimulus([("r", 20, 5)], windowed=[0])
+
+
+def test_access_windows():
+    """The access bench writes and reads the walking address inside the window, with CLK rising
+    slowly in some writes and some reads, and reads 0101 and 1010 back to back before it."""
+    cycles, windowed, slow = make_decks.access_cycles()
+    windowed, slow = set(windowed), set(slow)
+    writes = [k for k in windowed if cycles[k][0] == "w"]
+    reads = [k for k in windowed if cycles[k][0] == "r"]
+    assert sorted(cycles[k][1:] for k in writes) == sorted(make_decks.TAIL)
+    assert sorted(cycles[k][1:] for k in reads) == sorted(make_decks.TAIL)
+    assert slow <= windowed
+    assert slow & set(writes) and slow & set(reads)
+    assert set(writes) - slow and set(reads) - slow
+    words = [format(d, "04b") for kind, w, d in cycles[:8] if kind == "r"]
+    assert "0101" in words and "1010" in words
+    assert all(k not in windowed for k in range(8))
+    # each windowed read returns another word than the read before it, so a read that a late WE
+    # turned into a write (Q held) would show
+    read_words = [(k, d) for k, (kind, w, d) in enumerate(cycles) if kind == "r"]
+    for (k0, d0), (k1, d1) in zip(read_words, read_words[1:]):
+        if k1 in windowed:
+            assert d0 != d1, k1
+
+
+def test_reads_file_lists_writes_after_the_first_read():
     access, reads = make_decks.access_deck()
-    words = [line.split()[1] for line in reads.splitlines()]
-    assert len(words) == 8
-    assert int(words[-1], 2) == 0b1111 ^ int(words[-2], 2)
+    lines = reads.splitlines()
+    assert len(lines) == 20
+    assert sum(line.endswith("write") for line in lines) == 7
+    assert not lines[0].endswith("write")
 
 
 def test_leakage_has_three_supplies():
@@ -75,5 +126,5 @@ def test_checkerboard_counts_every_read_bit():
     deck = (ROOT / "benches" / "checkerboard.sp").read_text()
     reads = re.findall(r"(?m)^let errors = errors \+", deck)
     flips = re.findall(r"(?m)^let flips = flips \+", deck)
-    assert len(reads) == (64 + 7) * 4
+    assert len(reads) == 64 * 4
     assert len(flips) == 256

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.08
 
 
-def sweep_file(path, i0, slope=1, down=False, names=("i-sweep", "v(q)")):
-    i = np.round(np.arange(-100, 101) * 0.1e-6, 12)       # -10..10 uA in 0.1 uA steps
+def sweep_file(path, i0, slope=1, down=False, names=("i-sweep", "v(q)"), grid=None):
+    i = np.round(np.arange(-100, 101) * 0.1e-6, 12) if grid is None else grid   # -10..10 uA in 0.1 uA
     if down:
         i = i[::-1]
     k = slope * 0.3 / 1e-6                                  # 0.3 V a microampere
@@ -31,9 +31,10 @@ def icell_file(path, icell):
     return path
 
 
-def offset(sweep, icell, vdd=VDD):
+def offset(sweep, icell, vdd=VDD, coarse=None):
+    extra = ["--coarse", str(coarse)] if coarse else []
     p = subprocess.run([sys.executable, "-m", "meas.offset", "--sweep", str(sweep), "--icell",
-                        str(icell), "--vdd", str(vdd)], cwd=ROOT, capture_output=True, text=True)
+                        str(icell), "--vdd", str(vdd)] + extra, cwd=ROOT, capture_output=True, text=True)
     figs = {}
     for line in p.stdout.splitlines():
         k, v = line.split("=")
@@ -105,6 +106,50 @@ def test_bad_input_fails(tmp_path, case):
     elif case == "one_row":
         s.write_text(" i-sweep v(q)\n 1e-6 0.54\n")
     rc, figs, err = offset(s, c)
+    assert rc != 0
+    assert figs == {}
+    assert "error" in err
+
+
+COARSE = np.round(np.arange(-25, 26) * 2e-6, 12)          # -50..50 uA in 2 uA steps
+
+
+def fine_grid(centre):
+    return np.round(np.arange(-20, 21) * 0.1e-6 + centre, 12)
+
+
+@pytest.mark.parametrize("i0,slope,down", [(3.37e-6, 1, False), (-7.91e-6, -1, True), (0.05e-6, 1, True)])
+def test_coarse_then_fine(tmp_path, i0, slope, down):
+    # q crosses between two coarse points; the fine sweep is centred on the coarse crossing, as the
+    # bench takes it
+    coarse = sweep_file(tmp_path / "coarse.txt", i0, slope, down, grid=COARSE)
+    fine = sweep_file(tmp_path / "fine.txt", i0, slope, down, grid=fine_grid(i0 + 0.13e-6))
+    rc, figs, err = offset(fine, icell_file(tmp_path / "c.txt", 25e-6), coarse=coarse)
+    assert rc == 0, err
+    assert figs["offset_ua"] == pytest.approx(i0 * 1e6, abs=1e-4)
+    assert figs["offset_over_icell"] == pytest.approx(i0 / 25e-6, abs=1e-5)
+
+
+@pytest.mark.parametrize("case", ["two_coarse_crossings", "fine_misses_bracket", "fine_elsewhere",
+                                  "coarse_missing"])
+def test_coarse_then_fine_fails(tmp_path, case):
+    i0 = 3.37e-6
+    coarse = sweep_file(tmp_path / "coarse.txt", i0, grid=COARSE)
+    fine = sweep_file(tmp_path / "fine.txt", i0, grid=fine_grid(4e-6))
+    if case == "two_coarse_crossings":
+        lines = coarse.read_text().splitlines()
+        for n in (5, 6):                  # q dips to 0 V at -42 and -40 uA
+            current = lines[n].split()[0]
+            lines[n] = " %s  %.10e " % (current, 0.0)
+        coarse.write_text("\n".join(lines) + "\n")
+    elif case == "fine_misses_bracket":
+        fine = sweep_file(tmp_path / "fine.txt", i0, grid=np.round(np.arange(0, 21) * 0.1e-6 + 3.0e-6, 12))
+    elif case == "fine_elsewhere":
+        # the fine sweep crosses at 5.1 uA, outside the coarse points 2 and 4 uA around 3.37
+        fine = sweep_file(tmp_path / "fine.txt", 5.1e-6, grid=fine_grid(4e-6))
+    elif case == "coarse_missing":
+        coarse = tmp_path / "none.txt"
+    rc, figs, err = offset(fine, icell_file(tmp_path / "c.txt", 25e-6), coarse=coarse)
     assert rc != 0
     assert figs == {}
     assert "error" in err
