@@ -23,8 +23,13 @@ work=$(cd "$1" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/flow.log"
 cd "$work"
 
+# The datasheet's CLK edge is 0.04 to 0.2 ns from 10 to 90%, and the Liberty's slew runs from 20
+# to 80%, so 0.03 is the sharp end on a linear ramp and 0.2 over-covers the slow end.
+clk_transitions="0.03 0.2"
+
 # Run each stage on one thread; the flow's own output goes to flow.log
 export ALTSEN_ROOT=$root
+export CLK_TRANSITIONS=$clk_transitions
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/orfs/config.mk"
       WORK_HOME="$work" NUM_CORES=1)
 start=$(date +%s)
@@ -50,4 +55,5 @@ sed 's/^/  /' "reports/$run/6_physical_only.txt"
 python3 "$root/flow/ctrl_reports.py" \
   --route-log "logs/$run/5_2_route.log" \
   --drc-report "reports/$run/5_route_drc.rpt" \
-  --timing "reports/$run/6_finish_corners.rpt"
+  --timing "reports/$run/6_finish_corners.rpt" \
+  --clk-transitions $clk_transitions

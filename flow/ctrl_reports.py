@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-TITLE = re.compile(r"^(\w+) (setup|hold)$")
+TITLE = re.compile(r"^(\w+) (setup|hold) CLK (\d+(?:\.\d+)?)$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 BORROW = re.compile(r"^(max|actual) time borrow\s+(-?\d+(?:\.\d+)?)\s*$")
 ENDPOINT = re.compile(r"^Endpoint:\s*(\S+)")
@@ -28,7 +28,7 @@ def read(path):
 
 
 def split_sections(text):
-    """Return {(corner, check): [lines]} from the per-corner timing report."""
+    """Return {(corner, check, CLK transition): [lines]} from the per-corner timing report."""
     lines = text.splitlines()
     sections = {}
     current = None
@@ -38,7 +38,7 @@ def split_sections(text):
             title = TITLE.match(lines[i + 1])
             if not title:
                 raise ReportError(f"line {i + 2}: unknown section '{lines[i + 1]}'")
-            current = (title.group(1), title.group(2))
+            current = (title.group(1), title.group(2), float(title.group(3)))
             if current in sections:
                 raise ReportError(f"section '{lines[i + 1]}' appears twice")
             sections[current] = []
@@ -104,18 +104,30 @@ def worst_of_section(lines, where):
     return min(figures, key=lambda figure: figure[1])
 
 
-def timing(text, corners):
-    """Worst setup and hold figures over the corners, each with (corner, endpoint)."""
+def timing(text, corners, transitions):
+    """Worst setup and hold figures over the corners and CLK transitions.
+
+    Each is (figure, corner, transition, endpoint). Every pair of corner and transition must have
+    its own section, and the report may hold no other.
+    """
     sections = split_sections(text)
+    wanted = {(corner, check, transition): f"{corner} {check} CLK {transition:g}"
+              for transition in transitions for corner in corners for check in ("setup", "hold")}
+    extra = sorted(set(sections) - set(wanted))
+    if extra:
+        corner, check, transition = extra[0]
+        raise ReportError(f"section '{corner} {check} CLK {transition:g}' was not asked for")
     worst = {}
-    for check in ("setup", "hold"):
-        for corner in corners:
-            if (corner, check) not in sections:
-                raise ReportError(f"section '{corner} {check}' is missing")
-            endpoint, value = worst_of_section(sections[(corner, check)], f"{corner} {check}")
-            print(f"ctrl_reports.py: {corner} {check} worst {value:.4f} ns at {endpoint}")
-            if check not in worst or value < worst[check][0]:
-                worst[check] = (value, corner, endpoint)
+    for key, title in wanted.items():
+        if key not in sections:
+            raise ReportError(f"section '{title}' is missing")
+    for key, title in wanted.items():
+        corner, check, transition = key
+        endpoint, value = worst_of_section(sections[key], title)
+        print(f"ctrl_reports.py: {corner} {check} at CLK transition {transition:g} ns: "
+              f"worst {value:.4f} ns at {endpoint}")
+        if check not in worst or value < worst[check][0]:
+            worst[check] = (value, corner, transition, endpoint)
     return worst
 
 
@@ -144,16 +156,24 @@ def main(argv=None):
     ap.add_argument("--drc-report", required=True, help="the detailed router's DRC report")
     ap.add_argument("--timing", required=True, help="per-corner timing report of the final step")
     ap.add_argument("--corners", nargs="+", default=["slow", "fast"])
+    ap.add_argument("--clk-transitions", nargs="+", type=float, required=True,
+                    help="CLK input transitions (ns) that the report must hold")
     args = ap.parse_args(argv)
 
     try:
         drc, antenna_nets, antenna_pins = routing(read(args.route_log), read(args.drc_report))
         print(f"ctrl_reports.py: routing DRC {drc}, antenna nets {antenna_nets}, "
               f"antenna pins {antenna_pins}")
-        worst = timing(read(args.timing), args.corners)
+        worst = timing(read(args.timing), args.corners, args.clk_transitions)
     except ReportError as e:
         print(f"ctrl_reports.py: error: {e}", file=sys.stderr)
         return 1
+
+    # Name where each worst figure lies
+    for check in ("setup", "hold"):
+        value, corner, transition, endpoint = worst[check]
+        print(f"ctrl_reports.py: worst {check} {value:.4f} ns, {corner} at CLK transition "
+              f"{transition:g} ns, at {endpoint}")
 
     print(f"violations = {drc + antenna_nets}")
     print(f"setup_slack_ns = {worst['setup'][0]:.4f}")

@@ -11,6 +11,7 @@ STUB = ROOT / "tests" / "cases" / "ctrl_flow_stub"
 
 def run(tmp_path, flow_home=STUB, **stub):
     env = dict(os.environ, FLOW_HOME=str(flow_home), **stub)
+    print("test_ctrl_flow: flow/ctrl_flow.sh on", flow_home, stub or "")
     return subprocess.run([str(SCRIPT), str(tmp_path / "work")], capture_output=True, text=True,
                           env=env, cwd=ROOT)
 
@@ -26,8 +27,19 @@ def test_whole_run_prints_stages_and_figures(tmp_path):
     for stage in ("synth", "floorplan", "place", "cts", "route", "finish"):
         assert f"ctrl_flow.sh: {stage} done in" in p.stdout
     assert "  5_2_route " in p.stdout and "sg13g2_fill_2 668" in p.stdout
-    assert figures(p.stdout) == {"violations": 0, "setup_slack_ns": 0.0631,
-                                 "hold_slack_ns": 2.8878}
+    assert figures(p.stdout) == {"violations": 0, "setup_slack_ns": 0.0594,
+                                 "hold_slack_ns": -0.0502}
+
+
+def test_both_clk_edges_reach_the_flow_and_the_reader(tmp_path):
+    p = run(tmp_path)
+    assert p.returncode == 0, p.stderr
+    log = (tmp_path / "work" / "flow.log").read_text()
+    assert "stub: finish with CLK_TRANSITIONS 0.03 0.2" in log
+    for transition in ("0.03", "0.2"):
+        for section in ("slow setup", "slow hold", "fast setup", "fast hold"):
+            assert f"ctrl_reports.py: {section} at CLK transition {transition} ns" in p.stdout
+    assert "worst hold -0.0502 ns, slow at CLK transition 0.2 ns" in p.stdout
 
 
 def test_failed_stage_fails(tmp_path):

@@ -1,8 +1,9 @@
 # Altsen controller constraints
 
-# Clock, driven like the benches drive it
+# Clock at the slow end of its edge range, where the latches' hold is worst, so that the flow
+# repairs against it. corners.tcl also times the sharp end.
 create_clock -name CLK -period 8.0 -waveform {0.0 4.0} [get_ports CLK]
-set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports CLK]
+set_input_transition 0.2 [get_ports CLK]
 
 # No clock tree is built. CLK reaches the latches and outputs through the kept chain, whose
 # delays are real from the first step on.

@@ -13,7 +13,7 @@ synth floorplan place cts route:
 	@test "$(STUB_FAIL)" != "$@"
 
 finish:
-	@echo "stub: $@"
+	@echo "stub: $@ with CLK_TRANSITIONS $(CLK_TRANSITIONS)"
 	@test "$(STUB_FAIL)" != "$@"
 	mkdir -p $(logs) $(reports)
 	cp $(cases)/ctrl_route_clean.log $(logs)/5_2_route.log
