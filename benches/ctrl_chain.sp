@@ -3,6 +3,7 @@ Altsen ctrl_chain bench: the controller's timing chain on transistors
 * corner in the .lib line, vdd and .temp.
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include spice/precharge.sp
 .include spice/colmux4.sp
@@ -148,7 +149,7 @@ CWWDB3 wdb3 0 6f
 * _ns line prints no number.
 .control
 set num_threads=1
-save clk vdd wl0 wl1 wl11 lat se pchb wd1 cs1 csb1 xdut.lg xdut.xu_lwe.gate_bb
+save clk vdd wl0 wl1 wl11 lat se pchb wd1 cs1 csb1 xdut.lgr xdut.xu_lwe.gate_bb
 tran 5p 20n
 let vh = v(vdd)[0]/2
 let vc = v(vdd)[0] - 0.3
@@ -162,7 +163,7 @@ meas tran wl_fall_before_pchb TRIG v(wl11) VAL=$&vh FALL=1 TARG v(pchb) VAL=$&vh
 meas tran wl_fall_before_pchb_w TRIG v(wl1) VAL=$&vh FALL=1 TARG v(pchb) VAL=$&vh FALL=1
 meas tran wd_fall_before_pchb TRIG v(wd1) VAL=$&vh FALL=1 TARG v(pchb) VAL=$&vh FALL=1
 meas tran se_fall_before_pchb TRIG v(se) VAL=$&vh FALL=1 TARG v(pchb) VAL=$&vh FALL=2
-meas tran wl_fall_before_open TRIG v(wl11) VAL=$&vh FALL=1 TARG v(xdut.lg) VAL=$&vh RISE=2
+meas tran wl_fall_before_open TRIG v(wl11) VAL=$&vh FALL=1 TARG v(xdut.lgr) VAL=$&vh RISE=2
 meas tran hold TRIG v(clk) VAL=$&vh RISE=2 TARG v(xdut.xu_lwe.gate_bb) VAL=$&vh FALL=2
 meas tran pchb_rise_before_wl TRIG v(pchb) VAL=$&vh RISE=2 TARG v(wl11) VAL=$&vh RISE=1
 meas tran se_after_wl TRIG v(wl11) VAL=$&vh RISE=1 TARG v(se) VAL=$&vh RISE=1

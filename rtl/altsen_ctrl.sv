@@ -18,7 +18,8 @@ module altsen_ctrl (
 
   // ---------------------------------------------------------------- timing chain
   logic dA, dB, dC;    // c0 is CLK
-  logic lg;            // latch gate, high = transparent (= !act)
+  logic dCl;           // dC for the latch gates
+  logic lgr, lgc, lgd; // latch gates (row address, column address and WE, data), high = transparent
   logic actn, act;     // actn feeds act, act the PCHB and CLMPB drivers
   logic wlenb;         // !wlen for the wordline and write-data NOR gates
 
@@ -33,8 +34,14 @@ module altsen_ctrl (
   // dB: dC plus 0.19-0.22 ns (Liberty), so that LAT rises about 0.5 ns after WL at tt.
   (* keep *) sg13g2_dlygate4sd2_1 u_dB (.A(dC), .X(dB));
 
-  // act = c0 | dC, one short stage after CLK for the latch gates (hold time)
-  (* keep *) sg13g2_nor2_2 u_lg   (.A(CLK), .B(dC), .Y(lg));
+  // act = c0 | dC. The latch gates are !act in three nor2_2 of at most four latches each, with
+  // CLK on B (the device next to the output), so that the latches close in time after a slow CLK
+  // edge. One nor2_2 for all eleven, with CLK on A, missed the 0.1 ns hold with a 0.2 ns edge at
+  // slow. Their dC comes through a buf_1, so that dC, and with it dB, LAT and PCHB, keeps its load.
+  (* keep *) sg13g2_buf_1  u_dCl  (.A(dC), .X(dCl));
+  (* keep *) sg13g2_nor2_2 u_lgr  (.A(dCl), .B(CLK), .Y(lgr));
+  (* keep *) sg13g2_nor2_2 u_lgc  (.A(dCl), .B(CLK), .Y(lgc));
+  (* keep *) sg13g2_nor2_2 u_lgd  (.A(dCl), .B(CLK), .Y(lgd));
   (* keep *) sg13g2_nor2_1 u_actn (.A(CLK), .B(dC), .Y(actn));
   (* keep *) sg13g2_inv_1  u_act  (.A(actn), .Y(act));
 
@@ -42,18 +49,21 @@ module altsen_ctrl (
   (* keep *) sg13g2_inv_8 u_wlenb (.A(dA), .Y(wlenb));
 
   // ---------------------------------------------------------------- input latches
-  // sg13g2_dlhq_1 is transparent while GATE is high; GATE = lg = !act.
+  // sg13g2_dlhq_1 is transparent while GATE is high, and GATE = !act.
   logic [5:0] Al;
   logic [3:0] Dl;
   logic       WEl;
 
+  // Gate the column bits (A[1:0]) with lgc and the row bits with lgr
+  logic [5:0] lga;
+  assign lga = {{4{lgr}}, {2{lgc}}};
   for (genvar i = 0; i < 6; i++) begin : g_la
-    (* keep *) sg13g2_dlhq_1 u_l (.D(A[i]), .GATE(lg), .Q(Al[i]));
+    (* keep *) sg13g2_dlhq_1 u_l (.D(A[i]), .GATE(lga[i]), .Q(Al[i]));
   end
   for (genvar i = 0; i < 4; i++) begin : g_ld
-    (* keep *) sg13g2_dlhq_1 u_l (.D(D[i]), .GATE(lg), .Q(Dl[i]));
+    (* keep *) sg13g2_dlhq_1 u_l (.D(D[i]), .GATE(lgd), .Q(Dl[i]));
   end
-  (* keep *) sg13g2_dlhq_1 u_lwe (.D(WE), .GATE(lg), .Q(WEl));
+  (* keep *) sg13g2_dlhq_1 u_lwe (.D(WE), .GATE(lgc), .Q(WEl));
 
   // ---------------------------------------------------------------- row predecoder
   // Two one-hot predecoders of two bits each, then one nand2_1 a row. Each latched bit drives

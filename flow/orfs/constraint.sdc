@@ -15,9 +15,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
 set_input_delay -clock CLK -max 7.5 $inputs
 set_input_delay -clock CLK -min 0.1 $inputs
 
-# The input latches close when CLK rises, through pin A of u_lg. dC rises later into a NOR whose
-# output is already low, so its arc would time the closing about 1 ns late and hide the hold.
-set_disable_timing -from B -to Y [get_cells u_lg]
+# The input latches close when CLK rises, through pin B of their gates u_lgr, u_lgc and u_lgd. dC
+# rises later into NORs whose outputs are already low, so its arc would time the closing about
+# 1 ns late and hide the hold.
+set_disable_timing -from A -to Y [get_cells {u_lgr u_lgc u_lgd}]
 
 # Array loads, gates and estimated wire (pF)
 set_load 0.020 [get_ports {WL[*]}]

@@ -1,13 +1,13 @@
 # Timing at each corner, and SDF
 
 # Write the routed netlist's delays for gate-level simulation, at the constraints' CLK edge.
-# The constraints disable the latch gate's dC arc for the hold check; enable it while the SDF is
-# written, because it opens the latches.
-unset_disable_timing -from B -to Y [get_cells u_lg]
+# The constraints disable the latch gates' dC arcs for the hold check; enable them while the SDF
+# is written, because they open the latches.
+unset_disable_timing -from A -to Y [get_cells {u_lgr u_lgc u_lgd}]
 foreach corner $::env(CORNERS) {
   write_sdf -scene $corner -divider . $::env(RESULTS_DIR)/6_final_$corner.sdf
 }
-set_disable_timing -from B -to Y [get_cells u_lg]
+set_disable_timing -from A -to Y [get_cells {u_lgr u_lgc u_lgd}]
 
 # Report every endpoint's worst path at each CLK transition and corner, setup and hold apart
 if {![info exists ::env(CLK_TRANSITIONS)] || [llength $::env(CLK_TRANSITIONS)] == 0} {

@@ -10,7 +10,7 @@ foreach inst [get_cells *] {
   }
 }
 set names [lmap inst $kept {get_full_name $inst}]
-foreach chain {u_dA u_dC u_dB u_lg u_actn u_act u_wlenb} {
+foreach chain {u_dA u_dC u_dB u_dCl u_lgr u_lgc u_lgd u_actn u_act u_wlenb} {
   if {[lsearch -exact $names $chain] < 0} {
     error "keep.tcl: chain cell $chain is missing from the synthesised netlist"
   }

@@ -99,8 +99,9 @@ holds SE high and does not see this edge.
 `rtl/altsen_ctrl.sv` builds its timing chain from kit cells instantiated by name and kept through
 synthesis. dA is CLK through `dlygate4sd1_1`, dC is dA through `dlygate4sd3_1` and dB is dC through
 `dlygate4sd2_1`, so dA < dC < dB at every corner. act = CLK | dC, and the 11 input latches are
-transparent while act is low. There is no reset pin, since every output is defined after the first
-CLK-low phase.
+transparent while act is low. Three `nor2_2` gate them (lgr for the row address, lgc for the column
+address and WE, lgd for the data) with CLK on pin B, the faster input, and dC through a `buf_1`.
+There is no reset pin, since every output is defined after the first CLK-low phase.
 
 | Output | Function | Gates |
 |---|---|---|
