@@ -164,15 +164,40 @@ violations and the worst setup and hold slack, as the borrow left where a latch 
 | FILL_CELLS | `sg13g2_fill_1`, `sg13g2_fill_2` | Decap cells break routing rules beside some cells. |
 | POST_FINAL_REPORT_TCL | `corners.tcl` | The per-corner reports and SDF that the benches read. |
 
-`flow/orfs/constraint.sdc` gives CLK an 8 ns period from a `buf_8`, propagated, so the chain's
-delays count from the first step. Inputs come from a `buf_1` and are held until 0.1 ns after the
-rising edge, the datasheet's window, and every output carries its array load and must settle
-within 4.0 ns. The input latches close when CLK rises through pin A of the NOR lg; dC rises about
-1 ns later into the same NOR, so its arc is disabled for timing and enabled again before the SDF is
-written, since it is the arc that opens the latches. Data checks require each unselected column to close before a
-wordline or write-data line opens and each decoded input to settle before the chain opens its gate,
-which is how STA times the chain's order. Every check captured by CLK is made single-cycle, since
-OpenSTA would otherwise time it one cycle late. OpenRCX extracts one RC corner for both.
+`flow/orfs/constraint.sdc` gives CLK an 8 ns period and a 0.2 ns input transition, propagated, so
+the chain's delays count from the first step. Inputs come from a `buf_1` and are held until 0.1 ns
+after the rising edge, the datasheet's window, and every output carries its array load and must
+settle within 4.0 ns. The input latches close when CLK rises through pin B of the latch gates
+(u_lgr, u_lgc, u_lgd); dC rises about 1 ns later into the same NORs, so its arcs are disabled for
+timing and enabled again while the SDF is written, since they open the latches. Data checks require
+each unselected column to close before a wordline or write-data line opens and each decoded input to
+settle before the chain opens its gate, which is how STA times the chain's order. Every check
+captured by CLK is made single-cycle, since OpenSTA would otherwise time it one cycle late. OpenRCX
+extracts one RC corner for both.
+
+CLK's edge may take 0.04 to 0.2 ns at the pin (10 to 90%), and the kit's Liberty measures slew from
+20 to 80%. `ctrl_flow.sh` therefore sets CLK_TRANSITIONS to 0.03 ns (0.04 ns on a linear ramp) and
+0.2 ns, which covers the slow end with room to spare, and `corners.tcl` times setup and hold at both
+corners with CLK's transition set to each. The flow itself repairs against the constraints' 0.2 ns,
+and the SDF is written at that edge. `ctrl_reports.py` fails on any missing or extra section, prints
+the worst slack of each corner and edge, and reports the worst of all as setup_slack_ns and
+hold_slack_ns. The table gives both ends before and after the latch gates were split
+(`flow/ctrl_flow.sh WORK`, with the same worst figures from `signoff sim signoff/altsen.toml
+ctrl_flow`, at commits 6ca2e66 and d93d548).
+
+| CLK transition | Corner | Setup before (ns) | Hold before (ns) | Setup after (ns) | Hold after (ns) |
+|---|---|---:|---:|---:|---:|
+| 0.03 ns | slow | 0.0594 | 0.0554 | 0.0715 | 0.1185 |
+| 0.03 ns | fast | 0.3347 | 0.0770 | 0.3376 | 0.1025 |
+| 0.2 ns | slow | 0.1294 | -0.0502 | 0.1415 | 0.0445 |
+| 0.2 ns | fast | 0.3720 | 0.0105 | 0.3747 | 0.0637 |
+
+Setup is worst at the sharp edge and hold at the slow one, both at slow. Setup ranged from 0.0522 to
+0.0803 ns over the trial runs of the split, which moved only the placement of its path, so its rise
+in the table is not a gain of the change. The three gates and their buffer raise CLK's load from
+17.5 to 32 fF (typical Liberty, with wire) and the controller's leakage at ff, 1.32 V, 105 C by 33
+nA, from 1227.6 to 1261.0 nA with every pin high and from 1131.7 to 1165.0 nA with every pin low
+(operating points of `benches/ctrl_leak_states.sp` limited to those two states).
 
 ### Failures
 
@@ -196,6 +221,20 @@ OpenSTA would otherwise time it one cycle late. OpenRCX extracts one RC corner f
   not remove. Two kept predecoders now let each latched bit drive four gates, and SE's `buf_16`
   became a `buf_8`. The flow then adds no buffers and the routed netlist has 94 cells (`make ctrl`,
   commit 7bf12ed).
+- The input latches' hold held only for a sharp CLK edge (the design review, Review of the checks in
+  their hardest state, H3). With a 0.2 ns CLK transition the hold slack was -0.0502 ns at slow
+  (commit 6ca2e66), because one `nor2_2` with CLK on pin A closed all 11 latches through about 35 fF
+  and lowered their GATE 0.199 ns after the edge in STA, against 0.1035 ns at 0.03 ns. Two gates
+  gave -0.0001 ns. Three gates with CLK still on pin A gave 0.0395 ns, but the gates_slow run of
+  ctrl_sim failed 1152 times, because the kit's Verilog latch has no negative hold and GATE fell
+  after the inputs had changed (6ca2e66 + change). CLK on pin B, the device next to the output,
+  lowers GATE 0.098 to 0.114 ns after the edge in the slow SDF, and ctrl_sim passes. With dC wired
+  straight into the three gates its load doubled, and LAT rose 0.634 ns after WL at tt against 0.564
+  ns (`benches/ctrl_chain.sp`, CLK from a `buf_8`, + change). dC now reaches them through a `buf_1`,
+  LAT rises 0.567 ns after WL, and the latches open 0.464 ns after WL falls against 0.429 ns, since
+  the buffer delays only their opening. On transistors (`benches/ctrl_chain.sp` with a 0.2 ns CLK
+  ramp at the pin, routed netlists of 6ca2e66 and d93d548), CLK to the WE latch's inner gate falls
+  from 0.213 to 0.142 ns at tt and from 0.307 to 0.199 ns at ss, 1.08 V, 125 C.
 
 ## Controller bench
 
@@ -215,16 +254,18 @@ WL falls, WD or WDB in a read, CS and CSB not complementary when WL rises, or an
 Since the core keeps its typical parameters, the slow and fast runs check order and protocol only.
 
 The kit's latch model gives its hold as a `$setuphold` with delayed signals, which Icarus does not
-run, and the bench drops the SDF's timing checks (Icarus does not run them and warns about each),
-so in Icarus a latch follows D until GATE falls at its pin: a zero hold where the Liberty gives a
-negative one. The window's margin in Icarus was measured on copies of `benches/ctrl_sim/ctrl_tb.sv` with HOLD lowered, compiled as the gates_slow run (the
-routed netlist with the flow's slow SDF at maximum) of `signoff sim signoff/altsen.toml ctrl_sim` at
-commit d42b003: HOLD 0.098 ns gave 0 failures, 0.096 ns 160, 0.094 ns 640 and 0.080 ns 4076. So
-Icarus leaves 2 to 4 ps at the pins where STA, with its 5% derate, leaves -0.5 ps before the
-Liberty's hold time: the two agree on the race at the pins, and the margin of
-the 0.1 ns window is the latch's negative hold, 43 ps at slow and 81 ps at fast in STA. The access
-bench's windowed reads hold their inputs only that long on transistors and read right at every
-corner and crossing.
+run, and the bench drops the SDF's timing checks (Icarus does not run them and warns about each), so
+in Icarus a latch follows D until GATE falls at its pin: a zero hold where the Liberty gives a
+negative one. The window's margin in Icarus is measured on copies of `benches/ctrl_sim/ctrl_tb.sv`
+with HOLD lowered, compiled as the gates_slow run (the routed netlist with the flow's slow SDF at
+maximum). The flow's SDF carries the 0.2 ns CLK edge, and at commit d93d548 (`make ctrl`, then
+`benches/ctrl_sim/run.py`) HOLD 0.096 ns gave 0 failures, 0.094 ns 640, 0.090 ns 704 and 0.086 ns
+928. So Icarus leaves 4 to 6 ps at the pins where STA, with its 5% derate, leaves -4.9 ps before the
+Liberty's hold time: the two agree on the race at the pins, and the margin of the 0.1 ns window is
+the latch's negative hold, 44.5 ps at slow and 63.7 ps at fast in STA at that edge. With a `buf_8`
+on CLK and one latch gate (commit d42b003, `signoff sim signoff/altsen.toml ctrl_sim`), HOLD 0.098
+ns gave 0 failures and 0.096 ns 160. The access bench's windowed reads hold their inputs only 0.1 ns
+on transistors and read right at every corner and crossing, with CLK from a `buf_8`.
 
 The first gate run at tt failed with 3352 failures (`signoff sim signoff/altsen.toml ctrl_sim`,
 recorded in 883cc6a, routed netlist), because the bench's own SDF gave CLK a 0.1 ns edge. The
