@@ -1,8 +1,9 @@
 # Altsen controller constraints
 
-# Clock, driven like the benches drive it
+# Clock at the slow end of its edge range, where the latches' hold is worst, so that the flow
+# repairs against it. corners.tcl also times the sharp end.
 create_clock -name CLK -period 8.0 -waveform {0.0 4.0} [get_ports CLK]
-set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports CLK]
+set_input_transition 0.2 [get_ports CLK]
 
 # No clock tree is built. CLK reaches the latches and outputs through the kept chain, whose
 # delays are real from the first step on.
@@ -14,9 +15,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
 set_input_delay -clock CLK -max 7.5 $inputs
 set_input_delay -clock CLK -min 0.1 $inputs
 
-# The input latches close when CLK rises, through pin A of u_lg. dC rises later into a NOR whose
-# output is already low, so its arc would time the closing about 1 ns late and hide the hold.
-set_disable_timing -from B -to Y [get_cells u_lg]
+# The input latches close when CLK rises, through pin B of their gates u_lgr, u_lgc and u_lgd. dC
+# rises later into NORs whose outputs are already low, so its arc would time the closing about
+# 1 ns late and hide the hold.
+set_disable_timing -from A -to Y [get_cells {u_lgr u_lgc u_lgd}]
 
 # Array loads, gates and estimated wire (pF)
 set_load 0.020 [get_ports {WL[*]}]
