@@ -44,8 +44,7 @@ save v(q) v(vdd) vssc0#branch
 * 0.1 uA steps around the crossing; q crosses vdd/2 at the offset
 dc ITEST -50u 50u 2u
 wrdata offset_coarse.txt v(q)
-let vddv = v(vdd)[0]
-let vhalf = vddv / 2
+let vhalf = v(vdd)[0] / 2
 meas dc coarse_crossing_a when v(q)=$&vhalf
 let fine_low = coarse_crossing_a - 2u
 let fine_high = coarse_crossing_a + 2u
@@ -53,6 +52,7 @@ dc ITEST $&fine_low $&fine_high 0.1u
 wrdata offset_sweep.txt v(q)
 * read the open cell's current through its column's own VSS source
 alter ITEST dc = 0
+let vddv = v(vdd)[0]
 alter VWL0 dc = vddv
 tran 100p 3n
 let icell = vssc0#branch
