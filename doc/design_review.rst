@@ -4,7 +4,8 @@ Altsen design review
 Each finding of the four review rounds is one row: the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and its status now. R1 to R9 come from the review
 of the architecture, cases 1 to 4 from the second review of the plan, F1 to F6 from the review of
-the first cut, and G1 to G9 from the review of the first release. Severity is *high* where a row of the specification would be missed, *medium*
+the first cut, G1 to G9 from the review of the first release, and H1 to H6 from the review of the
+checks in their hardest state. Severity is *high* where a row of the specification would be missed, *medium*
 where a row passes only by chance or a check would not see a fault, and *low* for margins and
 usability.
 
@@ -157,10 +158,11 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
    * - F4
      - A decoder that also selects w^2, w^8, w^16 or w^32 passes every transistor bench.
      - high
-     - A walking-address tail in the checkerboard (words 0, 1, 2, 4, 8, 16, 32).
-     - Checkerboard at every corner; ``tests/test_checkerboard_replay.py`` replays the stimulus against a
-       behavioural memory with each fault planted.
-     - Closed: the replay catches every planted fault.
+     - A walking address (words 0, 1, 2, 4, 8, 16, 32), first as a tail of the checkerboard and
+       since H3 written and read back inside the input window in the access bench.
+     - Access bench at every corner; ``tests/test_checkerboard_replay.py`` replays the access and
+       checkerboard stimuli against a behavioural memory with each fault planted.
+     - Closed: the replay of the access bench catches every planted fault.
    * - F5
      - CI over its 30-minute aim, R6 marked closed.
      - low
@@ -267,3 +269,61 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - ``make access-mismatch`` at ss_cold and at ss, 1.08 V, 105 C with the wells in, mean plus
        3 sigma at most 2.8 ns (next issue).
      - Open, next issue.
+   * - H1
+     - The sense offset misses its limit at the slow corner's hot end: 0.111 of the cell current
+       at ss, 1.08 V, 105 C over the row's 40 seeds, against 0.0936 at -40 C.
+     - high
+     - None in this issue: the next issue adds the hot-end offset row and mends the sensing path.
+     - sa_offset at ss, 1.08 V, 105 C as a row of the project's own (next issue).
+     - Open, next issue.
+   * - H2
+     - The locked offset row holds only within its sampling error: 0.0883 over 80 seeds against
+       0.0936 over the row's 40, and one added device moved the draw from 0.0767 to 0.0936.
+     - medium
+     - None in this issue: the next issue designs the path to 0.085 over 80 seeds at both ends of
+       the slow corner.
+     - The 80-seed make target at ss_cold and at ss, 1.08 V, 105 C (next issue).
+     - Open, next issue.
+   * - H3
+     - The 0.1 ns hold held only for a sharp CLK edge (hold slack -0.050 ns with a 0.2 ns CLK
+       transition), and the transistor benches moved only A1, A3 and A5 at an edge, with no
+       windowed write.
+     - high
+     - The datasheet states a CLK transition of 0.04 to 0.2 ns (10 to 90%); ctrl_flow times setup
+       and hold at 0.03 and 0.2 ns (Liberty's 20 to 80%) at slow and fast; the input latches close
+       through three NORs with CLK on their faster pin. The access bench writes and reads the
+       walking address with every address bit, every data bit and WE taking the other value outside
+       the window, its pins driven through resistors so that each 50% crossing lies on the window,
+       and CLK rising in 0.2 ns in half of those cycles.
+     - ctrl_flow at both ends of the transition range; the access bench at every corner and at ss,
+       1.08 V, 105 C and ff, 1.32 V, -40 C.
+     - Closed. Worst setup 0.0715 ns and hold 0.0445 ns over both edges and corners (``signoff
+       sim signoff/altsen.toml ctrl_flow``, commit d93d548; hold was -0.0502 ns at 6ca2e66). Every
+       read right at every corner and both crossings, 0 wrong bits (``signoff sim
+       signoff/altsen.toml access`` and the two crossings, commit f88084b, extracted core).
+   * - H4
+     - The top-level lines (SE, LAT, PCHB, CLMPB, CS, CSB) carry a plain 14 fF where the drawn
+       floorplan gives about 81 fF of corner-scaled wire; LAT's lead over WL's fall shrinks to
+       0.149 ns at tt.
+     - medium
+     - None in this issue: the next issue estimates each line from the floorplan and sizes its
+       driver.
+     - Access at ss_cold, ss, 1.08 V, 105 C and ff, 1.32 V, -40 C with lat_fall_before_wl_ns
+       (next issue).
+     - Open, next issue.
+   * - H5
+     - A full-swing glitch on Q passed the access bench, which took the last crossing and sampled
+       Q before the next edge.
+     - medium
+     - ``meas.access`` counts as a wrong bit any Q crossing in a read whose bit holds, a second
+       crossing in a read whose bit changes, and any crossing in a listed write.
+     - ``tests/test_meas_access.py`` (the review's record, a second crossing, a write); the access
+       bench at every corner.
+     - Closed. The tests pass, and the access bench found no extra crossing at any corner or
+       crossing (runs of H3).
+   * - H6
+     - Power at ff_hot is 2.47 mW against 1.55 at tt, and the datasheet quotes typical only.
+     - low
+     - None in this issue: the replica release quotes power at tt and ff_hot.
+     - The replica release's power runs.
+     - Open, replica release.

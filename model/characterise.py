@@ -15,7 +15,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.offset import switching_point  # noqa: E402
 from meas.wrdata import MeasError, crossings, read, value_at  # noqa: E402
 
 PROG = "model"
@@ -227,12 +226,12 @@ def offset_sigma(runner, header_text, i_cell, vdd, samples):
     offsets = []
     for seed in range(1, samples + 1):
         runner.run(DECKS["offset_sigma"], f"offset_{seed:02d}", header=mismatch_header(header_text, seed))
-        _, low, high, _ = switching_point(runner.folder / "offset_coarse.txt", vdd / 2)
-        offset, _, _, fine = switching_point(runner.folder / "offset.txt", vdd / 2)
-        if fine[0] > low or fine[-1] < high or not low <= offset <= high:
-            raise MeasError(f"offset sample {seed}: the fine sweep's crossing at {offset * 1e6:.4g} uA "
-                            f"does not lie in the coarse bracket {low * 1e6:.4g} to {high * 1e6:.4g} uA")
-        offsets.append(offset)
+        table = read(runner.folder / "offset.txt", min_rows=2)
+        current, q = table.data[:, 0], table.col("q")
+        hits, _ = crossings(current, q, vdd / 2)
+        if len(hits) != 1:
+            raise MeasError(f"offset sample {seed}: q crosses vdd/2 {len(hits)} times over the sweep")
+        offsets.append(hits[0])
     return float(np.std(offsets, ddof=1)) / i_cell, [x / i_cell for x in offsets]
 
 

@@ -24,14 +24,8 @@ ITEST BLB0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(q) v(vdd)
-dc ITEST -60u 60u 2u
-wrdata offset_coarse.txt v(q)
-let vhalf = v(vdd)[0] / 2
-meas dc coarse_crossing_a when v(q)=$&vhalf
-let fine_low = coarse_crossing_a - 2u
-let fine_high = coarse_crossing_a + 2u
-dc ITEST $&fine_low $&fine_high 0.1u
+save v(q)
+dc ITEST -60u 60u 0.5u
 wrdata offset.txt v(q)
 .endc
 .end
