@@ -20,10 +20,11 @@ all: ctrl decks layout
 decks:
 	$(PYTHON) benches/make_decks.py
 
-# The macro at the typical corner: writes two words and reads them eight times; prints the access
-# time, the wrong bits read and the timing chain's margins.
+# The macro at the typical corner: the access bench (two words written and read six times, then the
+# walking address written and read back inside the input window); prints the access time, the wrong
+# bits read and the timing chain's margins.
 typical: tools all
-	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 3 minutes"
+	@echo "make typical: whole macro on transistors at tt (1.2 V, 25 C), access bench, about 6 minutes"
 	@start=$$(date +%s); signoff sim signoff/altsen.toml access --corner tt && \
 	  echo "make typical: done in $$(( $$(date +%s) - start )) s"
 

@@ -240,15 +240,20 @@ D0, D1 = 0b0101, 0b1010
 
 
 def access_cycles():
-    """(cycles, windowed, slow): two writes and six reads with the inputs held the whole cycle, then
-    the walking address written and read back with the inputs held only in the window."""
-    cycles = [("w", W0, D0), ("w", W1, D1),
-              ("r", W0, D0), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0)]
-    first = len(cycles)
-    cycles += [("w", w, d) for w, d in TAIL] + [("r", w, d) for w, d in TAIL]
-    windowed = range(first, len(cycles))
-    # CLK rises slowly in every other windowed write and in the other words' reads
-    slow = [first + k for k in range(0, len(TAIL), 2)] + [first + len(TAIL) + k for k in range(1, len(TAIL), 2)]
+    """(cycles, windowed, slow): the walking address written with the inputs valid only in the
+    window, word 0 last. Then word 63 (1111, the complement of word 0) is read with the inputs held
+    the whole cycle, word 0 in the window, word 0 again held, and the other six words in the window:
+    every bit changing at once, and the same word twice."""
+    writes = TAIL[1:] + TAIL[:1]
+    word, data = TAIL[0]
+    cycles = [("w", w, d) for w, d in writes]
+    cycles += [("r", WORDS - 1, 0b1111 ^ data), ("r", word, data), ("r", word, data)]
+    cycles += [("r", w, d) for w, d in TAIL[1:]]
+    held = {len(writes), len(writes) + 2}
+    windowed = [k for k in range(len(cycles)) if k not in held]
+    # CLK rises slowly in every other windowed write and every other windowed read
+    window_reads = [k for k in windowed if cycles[k][0] == "r"]
+    slow = list(range(0, len(writes), 2)) + window_reads[0::2]
     return cycles, windowed, slow
 
 
@@ -280,11 +285,10 @@ def reads_file(stim):
     return "\n".join(lines) + "\n"
 
 
-def access_bench(title, cycles, windowed, slow, plan, inner):
+def access_bench(title, cycles, windowed, slow, plan, inner, start_note):
     stim = Stimulus(cycles, windowed=windowed, slow=slow, direct=True)
     lines = header(title) + drivers(stim, plan)
-    lines += ["", "* cell states at the start: the written words and their complements hold the complement of",
-              "* what is written; the other cells of the columns of words 20 and 21 oppose their reads"]
+    lines += ["", "* cell states at the start: " + start_note]
     lines += initial_cells(access_start)
     saves = ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"] + ["v(xmac.xcore.%s)" % n for n in inner]
     lines += options(stim, saves)
@@ -299,26 +303,29 @@ def access_bench(title, cycles, windowed, slow, plan, inner):
 def access_deck():
     cycles, windowed, slow = access_cycles()
     plan = [
-        "writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same word",
-        "twice and opposite words back to back, so each bit moves both ways. Then writes 0000 to word 0",
-        "and 0001, 0010, 0100, 1000, 0011, 0110 to words 1, 2, 4, 8, 16 and 32, and reads all seven",
-        "back, with the inputs valid only from 0.5 ns before CLK to 0.1 ns after it at the macro's",
-        "pins. Around that window every address bit, data bit and WE take the other value. CLK rises",
-        "in 0.2 ns in the writes of words 0, 2, 8 and 32 and in the reads of words 1, 4 and 16.",
+        "writes 0001, 0010, 0100, 1000, 0011, 0110 and 0000 to words 1, 2, 4, 8, 16, 32 and 0, then reads",
+        "word 63 (1111, the complement of word 0), word 0 twice and the other six words back. The",
+        "inputs of every cycle but the first and third reads are valid only from 0.5 ns before CLK to",
+        "0.1 ns after it at the macro's pins, and around that window every address bit, data bit and WE",
+        "take the other value. CLK rises in 0.2 ns in the writes of words 1, 4, 16 and 0 and in the",
+        "first read of word 0 and the reads of words 2, 8 and 32.",
     ]
-    inner = ["wl5", "lat", "pchb", "se", "wd0", "wdb0"] + ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)]
-    return access_bench("Altsen access bench", cycles, windowed, slow, plan, inner)
+    inner = ["wl0", "lat", "pchb", "se", "wd0", "wdb0"] + ["csb%d" % c for c in range(4)] + ["cs%d" % c for c in range(4)]
+    return access_bench("Altsen access bench", cycles, windowed, slow, plan, inner,
+                        "each written word and its complement word hold the complement of the data")
 
 
 def model_access_deck():
-    """The access bench's first eight cycles alone, for the model's comparison at tt."""
-    cycles = access_cycles()[0][:8]
+    """Two words of row 5 written and read six times with the inputs held, for the model's
+    comparison at tt: the reads that the model's own testbench makes."""
+    cycles = [("w", W0, D0), ("w", W1, D1),
+              ("r", W0, D0), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0), ("r", W1, D1), ("r", W0, D0)]
     plan = [
         "writes 0101 to word 20 and 1010 to word 21 (row 5, columns 0 and 1), then reads the same word",
-        "twice and opposite words back to back, so each bit moves both ways: the access bench's first",
-        "eight cycles",
+        "twice and opposite words back to back, so each bit moves both ways",
     ]
-    return access_bench("Altsen model: transistor access", cycles, (), (), plan, ["wl5", "lat", "pchb"])
+    return access_bench("Altsen model: transistor access", cycles, (), (), plan, ["wl5", "lat", "pchb"],
+                        "the other cells of the columns of words 20 and 21 oppose their reads")
 
 
 def checkerboard_cycles():
@@ -329,9 +336,10 @@ def checkerboard_cycles():
 
 
 # The checkerboard's figures are counts of wrong bits, not times, so it runs with a looser
-# tolerance and a 1 ns step cap.
-CHECKER_SOLVER = ".options method=gear reltol=2e-3 klu"
-CHECKER_CAP = "1n"
+# tolerance and a 0.5 ns step cap. At reltol 2e-3 alone it stopped with "timestep too small" at
+# sf_hot, so every node gets 1 Tohm to ground, a pA a volt against the cells' nA of leakage.
+CHECKER_SOLVER = ".options method=gear reltol=2e-3 rshunt=1e12 klu"
+CHECKER_CAP = "0.5n"
 
 
 def checkerboard_deck():

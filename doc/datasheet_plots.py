@@ -133,16 +133,16 @@ def step_plot(run, out):
 def timing_plot(run, out):
     table = read(bench_folder(run, "access", "tt") / "access.txt", min_rows=100)
     t = table.data[:, 0]
-    window = (t >= 4 * NS) & (t <= 30 * NS)
-    names = ["clk", "wl5", "pchb", "se", "lat", "wd0", "q0"]
+    window = (t >= 52 * NS) & (t <= 86 * NS)
+    names = ["clk", "wl0", "pchb", "se", "lat", "wd0", "q0"]
     figure, rows = plt.subplots(len(names), 1, sharex=True, figsize=(5.4, 4.2), dpi=110)
     for axes, name in zip(rows, names):
         axes.plot(t[window] / NS, table.col(name)[window], linewidth=1)
         axes.set_ylabel(name.upper(), rotation=0, ha="right", fontsize=7)
         axes.set_yticks([])
         axes.grid(True, axis="x", alpha=0.3)
-    rows[-1].set_xlabel("time (ns): writes of words 20 and 21 at 6 and 14 ns, read of word 20 at 22 ns",
-                        fontsize=8)
+    rows[-1].set_xlabel("time (ns): write of word 0 at 54 ns, read of word 63 at 62 ns, reads of word 0 "
+                        "at 70 and 78 ns", fontsize=8)
     save(figure, out / "timing.png")
 
 

@@ -156,12 +156,12 @@ def test_checkerboard_is_parsed():
 def test_access_is_parsed():
     cycles, expected, initial = read_deck(ACCESS)
     print("replay: access, %d cycles, %d reads checked" % (len(cycles), len(expected)))
-    assert len(cycles) == 23
-    assert sum(len(bits) for bits in expected.values()) == 13 * 4
-    # the walking address, written inside the window: word 0 gets 0000, 16 gets 0011, 32 gets 0110
-    assert cycles[8] == (1, 0, 0b0000)
-    assert cycles[13] == (1, 16, 0b0011)
-    assert cycles[14] == (1, 32, 0b0110)
+    assert len(cycles) == 17
+    assert sum(len(bits) for bits in expected.values()) == 9 * 4
+    # the walking address, written inside the window: word 1 gets 0001, 16 gets 0011, 0 gets 0000
+    assert cycles[0] == (1, 1, 0b0001)
+    assert cycles[4] == (1, 16, 0b0011)
+    assert cycles[6] == (1, 0, 0b0000)
     # each written word and its complement word start at the complement of the data
     assert initial[0] == 0b1111 and initial[63] == 0b1111
     assert initial[16] == 0b1100 and initial[47] == 0b1100

@@ -80,7 +80,8 @@ def test_windowed_cycles_need_direct_drive():
 
 def test_access_windows():
     """The access bench writes and reads the walking address inside the window, with CLK rising
-    slowly in some writes and some reads, and reads 0101 and 1010 back to back before it."""
+    slowly in some writes and some reads, and reads word 0's complement word and word 0 once more
+    with the inputs held."""
     cycles, windowed, slow = make_decks.access_cycles()
     windowed, slow = set(windowed), set(slow)
     writes = [k for k in windowed if cycles[k][0] == "w"]
@@ -90,23 +91,39 @@ def test_access_windows():
     assert slow <= windowed
     assert slow & set(writes) and slow & set(reads)
     assert set(writes) - slow and set(reads) - slow
-    words = [format(d, "04b") for kind, w, d in cycles[:8] if kind == "r"]
-    assert "0101" in words and "1010" in words
-    assert all(k not in windowed for k in range(8))
+    held = [cycles[k] for k in range(len(cycles)) if k not in windowed]
+    assert held == [("r", 63, 0b1111), ("r", 0, 0b0000)]
     # each windowed read returns another word than the read before it, so a read that a late WE
     # turned into a write (Q held) would show
     read_words = [(k, d) for k, (kind, w, d) in enumerate(cycles) if kind == "r"]
     for (k0, d0), (k1, d1) in zip(read_words, read_words[1:]):
         if k1 in windowed:
             assert d0 != d1, k1
+    # the same word twice, and every bit changing at once
+    words = [d for k, d in read_words]
+    assert any(a == b for a, b in zip(words, words[1:]))
+    assert any(a ^ b == 0b1111 for a, b in zip(words, words[1:]))
+    # every bit rises and falls in some read
+    for bit in range(4):
+        levels = [(d >> bit) & 1 for d in words]
+        assert (0, 1) in zip(levels, levels[1:]) and (1, 0) in zip(levels, levels[1:]), bit
+
+
+def test_access_start_holds_complements():
+    for word, data in make_decks.TAIL:
+        for i, (row, col) in enumerate(make_decks.word_cells(word)):
+            assert make_decks.access_start(row, col) == 1 - ((data >> i) & 1)
+        for i, (row, col) in enumerate(make_decks.word_cells(63 ^ word)):
+            assert make_decks.access_start(row, col) == 1 - ((data >> i) & 1)
 
 
 def test_reads_file_lists_writes_after_the_first_read():
     access, reads = make_decks.access_deck()
     lines = reads.splitlines()
-    assert len(lines) == 20
-    assert sum(line.endswith("write") for line in lines) == 7
-    assert not lines[0].endswith("write")
+    assert len(lines) == 9
+    assert sum(line.endswith("write") for line in lines) == 0
+    stim = make_decks.Stimulus([("w", 1, 1), ("r", 1, 1), ("w", 2, 2), ("r", 2, 2)])
+    assert make_decks.reads_file(stim).splitlines() == ["14 0001", "22 write", "30 0010"]
 
 
 def test_leakage_has_three_supplies():

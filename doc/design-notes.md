@@ -297,7 +297,9 @@ corner's sign-off netlist, with the drawn core extracted:
 | offset_sigma | offset.sp, 40 seeds, +-60 uA in 0.5 uA steps | sigma of the switching current over i_cell |
 
 It runs the access testbench with n_sigma = 0, then the inverse checkerboard and March C- with
-n_sigma = 3, and at tt the whole-macro access deck once on transistors to compare. The model leaves
+n_sigma = 3, and at tt the access bench's first eight cycles (`model/decks/access.sp`, written by
+`benches/make_decks.py`) once on transistors to compare. Those cycles hold their inputs the whole
+cycle and rise CLK in 0.04 ns, the conditions that the model's fixed delays stand for. The model leaves
 out write timing, the latches' setup and hold, read disturb, power and leakage. Every cell has the
 same current, and the offset is applied against every read rather than drawn per read. In the CI
 run of 9585c53 its access is 38 to 86 ps earlier than the extracted core's.
@@ -335,6 +337,27 @@ the model's shortfall against it is that much larger than against the transistor
 
 `benches/make_decks.py` writes the access, checkerboard, power and leakage decks. They use a 0.2 ns
 step cap, reltol of 1e-3 and KLU, because the first runs were too slow for the checkerboard in CI.
+The checkerboard counts wrong bits and changed cells rather than a time, so it takes its own looser
+settings (CI time, below).
+
+The access bench proves the input window on transistors. It writes the walking address (words 1,
+2, 4, 8, 16, 32 and 0, each with its own data) with the inputs valid only from 0.5 ns before CLK's
+50% point to 0.1 ns after it, and reads it back the same way. Outside that window every address bit,
+every data bit and WE take the other value: a write is wrapped in a read of the complement word, and
+a read in a write of the complement data to it. Each written word and its complement word start at
+the complement of the data, so a lost write, a write to the complement word and a read of it all
+read back wrong. Before the windowed reads, word 63 (1111, the complement of word 0) is read with
+the inputs held, and word 0 is read a second time held after its windowed read, so every bit changes
+at once in one read and one word is read twice. CLK rises in 0.2 ns (10 to 90%) in the writes of
+words 1, 4, 16 and 0 and in the windowed reads of words 0, 2, 8 and 32, and in 0.04 ns elsewhere.
+The pins are driven from PWL sources through about 50 ohm of the kit's rsil, so each 50% crossing
+lies on the window at every corner. The kit buffers that drove the pins before put their own
+corner-dependent delay between the PWL and the pin, and the old deck's hold was exact only because
+a `buf_8` on CLK tracked the `buf_1` on each input. `meas.access` counts a wrong bit for any Q
+crossing in a read whose bit holds, a second crossing in a read whose bit changes, and any crossing
+in a write listed after the first read (the design review, Review of the checks in their hardest
+state, H5). The walking address was the checkerboard's tail before, and the replay test of the
+decoder faults now replays the access bench.
 
 Standby leakage at ff_hot missed its 10 nA a bit four times (the design review, Review of the first
 cut, F2), and then had to make room for the replica column of the second release, which adds about
@@ -439,20 +462,73 @@ Each block's shortest bench ran once outside CI at the crossings. The sa_step, c
 figures were recorded in d2990ec, on the schematic, by `signoff sim` or the same decks in ngspice
 with the kit's corner section, and every sa_step came back to within 0.01%. Access and output hold
 (the earliest Q change after CLK) are `signoff sim signoff/altsen.toml access --corner ss_cold --at
-temp=105` and `--corner ff_hot --at temp=-40` at commit d42b003, extracted core, read by `python3
-doc/datasheet_plots.py --crossing RUN`; every read was right in both.
+temp=105` and `--corner ff_hot --at temp=-40` at commit f88084b, extracted core, read by `python3
+doc/datasheet_plots.py --crossing RUN`; every read was right in both, with the windowed walking
+address and the slow CLK edges (Whole macro). At d42b003, before them, the two gave 2.504 and
+0.974 ns of access and 2.116 and 0.862 ns of output hold.
 
 | Crossing | sa_step overshoot | csa_op C(SO)/gm(M3), loop gain | Read SNM | Access | Output hold |
 |---|---|---|---|---|---|
-| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | 2.504 ns, the worst | 2.116 ns |
+| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | 2.530 ns, the worst | 2.114 ns |
 | ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | | |
-| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.974 ns | 0.862 ns, the least |
+| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.996 ns | 0.864 ns, the least |
 | ff with wcs passives | 0% | | | | |
 | ss with bcs passives | 0% | | | | |
 
-The same command at ss_cold gives 2.474 ns and 2.060 ns (commit d42b003, extracted core). Before
+The same command at ss_cold gives 2.5005 ns and 2.044 ns (commit f88084b, extracted core). Before
 the crossings were quoted (the design review, Review of the first release, G5), the datasheet gave
 ss_cold's access and ff_hot's output hold as the worst.
+
+## CI time
+
+CI must finish on a machine with 2 cores within 120 minutes, so the whole `.ci/run` must stay under
+200 CPU-minutes, and at or under 170 to leave room for the offset row at the slow corner's hot end
+and the replica bench. Each row below is one clean-clone run of `.ci/run` with an empty HOME on this
+8-core machine, timed by `time`; a bench's figure is the sum of its runs' wall times, each run one
+ngspice process on one core, taken from the run folders. With every core busy those overstate CPU
+time by about 15%, since the sum over all runs (252 minutes before) exceeds `time`'s user plus
+system figure (218.8 minutes).
+
+CPU_TABLE_HERE
+
+The plan of the benches:
+
+- The checkerboard is 64 writes and 64 reads. The walking address that was its tail now sits in the
+  access bench, written and read inside the input window, where the window needed new cycles anyway.
+- The checkerboard counts wrong bits and changed cells, not a time, so it runs at reltol 2e-3 with a
+  0.5 ns step cap, and with 1 Tohm from every node to ground (`rshunt`). Every other whole-macro deck
+  keeps reltol 1e-3 and a 0.2 ns cap.
+- The offset row's sweep takes 2 uA steps over +-50 uA and then 0.1 uA steps over +-2 uA around the
+  crossing, 92 points against 1001, and the cell current's 3 ns transient a 100 ps step. Its planted
+  fault runs the same 40 samples.
+- The sensing path's step bench (in both configurations) and the model's sense deck take a 20 ps
+  step cap in place of the default of 5 and 10 ps.
+- The model compares itself with the transistors on an eight-cycle deck of its own, not on the
+  access bench.
+
+Every bit still read right and no row failed. The rows before and after:
+
+ROWS_TABLE_HERE
+
+### Failures
+
+- Looser solver settings read wrong or stopped. On the access bench at tt, reltol 2e-3 with a 1 ns
+  cap, trtol 20, vntol 1e-5, abstol 1e-10 and chgtol 1e-13 read 21 wrong bits; reltol 2e-3 with
+  trtol 20 and a 1 ns cap read right but moved SE's rise by 82 ps, and at ss_cold CLK to WL by 57 ps
+  and access by 106 ps (4%). On the whole checkerboard at ss_cold the same settings read 45 wrong
+  bits and changed 45 cells. reltol 2e-3 with a 1 ns cap moved access at tt by 4.5 ps, but stopped
+  with "timestep too small" on the access bench at ss_cold (64 ns) and on the checkerboard at sf_hot
+  (792 ns, node cs0); so did the checkerboard at sf_hot with a 0.2 ns cap, and with itl4 50. With
+  `rshunt=1e12`, or with a 0.5 ns cap, that run finished with no wrong bit and no changed cell, in
+  1038 and 1055 s against about 1400 s at the strict settings, and the deck takes both. itl4 and
+  maxord changed no count of iterations or time points: at the strict settings about one time point
+  in five is rejected for its truncation error (`.options acct` on a 106 ns slice at tt: 1441
+  accepted, 407 rejected, 7602 iterations, 151 of 163 s in device evaluation). These are ngspice by
+  hand on the decks that `signoff sim` wrote, the access bench at commits 6cbeb1d (tt) and f88084b
+  (ss_cold) and the checkerboard at f88084b, with only the options and the cap changed.
+- The coarse and fine sweep took longer than one sweep in the model's offset deck (4.8 against
+  4.1 s a sample at tt), where the sweep has only 241 points: each sweep pays its own operating
+  point. The model keeps its single sweep.
 
 ## Figures and runs
 
