@@ -335,23 +335,16 @@ def checkerboard_cycles():
     return cycles
 
 
-# The checkerboard's figures are counts of wrong bits, not times, so it runs with a looser
-# tolerance and a 0.5 ns step cap. At reltol 2e-3 alone it stopped with "timestep too small" at
-# sf_hot, so every node gets 1 Tohm to ground, a pA a volt against the cells' nA of leakage.
-CHECKER_SOLVER = ".options method=gear reltol=2e-3 rshunt=1e12 klu"
-CHECKER_CAP = "0.5n"
-
-
 def checkerboard_deck():
     cycles = checkerboard_cycles()
     flips_at = rise(len(cycles)) - 0.5
-    stim = Stimulus(cycles)
+    stim = Stimulus(cycles, direct=True)
     plan = ["checkerboard into all 64 words and back; the address changes at the falling edge"]
     lines = header("Altsen checkerboard bench") + drivers(stim, plan)
     lines += ["", "* every cell starts at the complement of its checkerboard value, so each write flips it"]
     lines += initial_cells(lambda r, c: 1 - (r + c) % 2)
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd)"] + ["v(%s)" % cell_node(r, c) for r in range(16) for c in range(16)]
-    lines += ["", CHECKER_SOLVER, ".save " + " ".join(saves), ".tran 20p %.6gn 0 %s" % (stim.end(), CHECKER_CAP)]
+    lines += options(stim, saves)
     lines += ["", "* errors: wrong bits over all 64 reads; flips: cells off the checkerboard after its reads"]
     lines += [".control", "run", "meas tran vddlevel find v(vdd) at=1n", "let vhalf = vddlevel / 2"]
     lines += read_checks(stim)

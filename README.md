@@ -135,8 +135,9 @@ draws the datasheet's plots from those runs.
   runs the kit's stock OpenROAD flow on it with the settings in `flow/orfs/`, `flow/ctrl_reports.py`
   reads its reports, and `flow/ctrl_spice.py` writes the routed netlist's SPICE level (`make ctrl`
   writes build/ctrl/); `flow/synth.tcl` is the Yosys-only netlist for comparison.
-- `benches/`: plain ngspice decks. The whole-macro decks (access, checkerboard, power, leakage) are
-  written by `benches/make_decks.py` and committed; sa_offset, sa_step, snm and csa_op are
+- `benches/`: plain ngspice decks. The whole-macro decks (access, checkerboard, power, leakage, and
+  the model's transistor deck `model/decks/access.sp`) are written by `benches/make_decks.py` and
+  committed; sa_offset, sa_step, snm and csa_op are
   hand-written and share the group fixture benches/group.sp; ctrl_chain.sp runs the controller alone.
   `benches/ctrl_sim/` is the controller's self-checking Icarus bench and reset test.
 - `model/`: the real-number model (`altsen_model.sv`, its core and parameter modules and testbench),

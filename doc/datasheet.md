@@ -39,7 +39,7 @@ The corners are those of the specification:
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | Clock. A cycle starts at the rising edge; the high phase reads or writes, the low phase precharges. Hold CLK low for standby (see Standby leakage for the pins). |
+| CLK | in | Clock. A cycle starts at the rising edge; the high phase reads or writes, the low phase precharges. Its rising edge must take 0.04 to 0.2 ns from 10 to 90% at the pin, which carries about 32 fF (typical Liberty, with the controller's wire). Hold CLK low for standby (see Standby leakage for the pins). |
 | A[5:0] | in | Word address, latched at the rising edge of CLK. |
 | D[3:0] | in | Write data, latched at the rising edge of CLK. |
 | WE | in | 1 writes D to word A; 0 reads word A onto Q. Latched at the rising edge of CLK. |
@@ -63,8 +63,9 @@ register and latch at X and finds no output unknown after one CLK-low phase (ctr
 | Clock period | 8.0 | | ns | specification (125 MHz) |
 | CLK high time | 4.0 | | ns | the read completes in the high phase (access below) |
 | CLK low time | 4.0 | | ns | precharge of the bitlines and data lines |
-| Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench's windowed reads hold their inputs only from 0.5 ns before to 0.1 ns after CLK, and every read was right at every corner; ctrl_sim holds the inputs of its reads and writes in the same window (logic level) |
-| Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup; the controller's hold slack on this window is 0.0429 ns (slow) and 0.0808 ns (fast) in OpenSTA, below |
+| CLK rise time at the pin, 10 to 90% | 0.04 | 0.2 | ns | the range over which setup and hold are timed (below) |
+| Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench writes and reads back seven words with every input valid only from 0.5 ns before to 0.1 ns after CLK's 50% point at the pins and taking the other value outside, CLK rising in 0.04 or 0.2 ns, and every read was right at every corner and both crossings; OpenSTA gives 0.0715 ns of setup slack (slow) and 0.3376 ns (fast) over the CLK range, below; ctrl_sim holds the inputs of its reads and writes in the same window (logic level) |
+| Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup; OpenSTA gives 0.0445 ns of hold slack (slow) and 0.0637 ns (fast) over the CLK range |
 | CLK rise to Q valid (read access) | | 2.504 | ns | extracted, worst of the corners and crossings (ss, 1.08 V, 105 C); per corner below |
 | CLK rise to first Q change (output hold) | 0.862 | | ns | extracted, least of the corners and crossings (ff, 1.32 V, -40 C); per corner below |
 
@@ -112,14 +113,17 @@ The controller's figures come from the CI run's command benches:
 | ctrl_sim failures: wrong read bits and protocol errors over 1344 reads and 1344 writes on each of the RTL and the routed netlist at typical, slow and fast delays (0) | 0 | Icarus |
 | ctrl_sim reset unknowns, outputs X or Z after one CLK-low phase from all X (0) | 0 | Icarus |
 | ctrl_flow violations, routing DRC and antenna (0) | 0 | stock OpenROAD flow |
-| ctrl_flow worst setup slack, slow / fast, 5% derate (at least 0 ns) | 0.0703 / 0.3338 ns | OpenSTA on the routed layout |
-| ctrl_flow worst hold slack with the inputs held 0.1 ns after CLK rises, slow / fast, 5% derate (at least 0 ns) | 0.0429 / 0.0808 ns | OpenSTA on the routed layout |
+| ctrl_flow worst setup slack over CLK transitions of 0.03 and 0.2 ns, slow / fast, 5% derate (at least 0 ns) | 0.0715 / 0.3376 ns | OpenSTA on the routed layout |
+| ctrl_flow worst hold slack with the inputs held 0.1 ns after CLK rises, over the same transitions, slow / fast, 5% derate (at least 0 ns) | 0.0445 / 0.0637 ns | OpenSTA on the routed layout |
 
-The hold slack rests on the input latches' negative hold time in the kit's Liberty (-43 ps at slow):
-at the latch pins the input and the closing gate arrive within a picosecond of each other. The
-kit's Verilog latch has no such hold, and in Icarus with the slow SDF the window holds with 2 to
-4 ps to spare (design notes, Controller bench). The transistor benches hold the inputs for just
-0.1 ns and read right at every corner and both crossings.
+The kit's Liberty measures slew from 20 to 80%, so the flow times CLK at 0.03 ns (the 0.04 ns
+edge, 10 to 90%, of a linear ramp) and at 0.2 ns, which covers the slow end with room to spare.
+Setup is worst at the sharp edge and hold at the slow one. The hold slack rests on the input
+latches' negative hold time in the kit's Liberty: at the latch pins the input and the closing gate
+arrive within a few picoseconds of each other. The kit's Verilog latch has no such hold, and in
+Icarus with the slow SDF at the 0.2 ns edge the window holds with 4 to 6 ps to spare (design notes,
+Controller bench). The transistor benches hold the inputs for just 0.1 ns at the pins, with CLK
+rising in 0.04 or 0.2 ns, and read right at every corner and both crossings.
 
 ## Read access against corner
 

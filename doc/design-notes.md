@@ -495,9 +495,9 @@ The plan of the benches:
 
 - The checkerboard is 64 writes and 64 reads. The walking address that was its tail now sits in the
   access bench, written and read inside the input window, where the window needed new cycles anyway.
-- The checkerboard counts wrong bits and changed cells, not a time, so it runs at reltol 2e-3 with a
-  0.5 ns step cap, and with 1 Tohm from every node to ground (`rshunt`). Every other whole-macro deck
-  keeps reltol 1e-3 and a 0.2 ns cap.
+- The checkerboard's pins are driven through resistors, as the access bench's are, which takes the
+  12 bench buffers out of its netlist. It keeps reltol 1e-3 and the 0.2 ns step cap: every looser
+  setting tried either read wrong or stopped at some corner (Failures, below).
 - The offset row's sweep takes 2 uA steps over +-50 uA and then 0.1 uA steps over +-2 uA around the
   crossing, 92 points against 1001, and the cell current's 3 ns transient a 100 ps step. Its planted
   fault runs the same 40 samples.
@@ -519,8 +519,10 @@ ROWS_TABLE_HERE
   bits and changed 45 cells. reltol 2e-3 with a 1 ns cap moved access at tt by 4.5 ps, but stopped
   with "timestep too small" on the access bench at ss_cold (64 ns) and on the checkerboard at sf_hot
   (792 ns, node cs0); so did the checkerboard at sf_hot with a 0.2 ns cap, and with itl4 50. With
-  `rshunt=1e12`, or with a 0.5 ns cap, that run finished with no wrong bit and no changed cell, in
-  1038 and 1055 s against about 1400 s at the strict settings, and the deck takes both. itl4 and
+  `rshunt=1e12` (1 Tohm from every node to ground), or with a 0.5 ns cap, that run finished with no
+  wrong bit and no changed cell, in 1038 and 1055 s against about 1400 s at the strict settings,
+  but with both at once the checkerboard stopped at fs_cold (656 ns, node latn in the controller;
+  `signoff sim signoff/altsen.toml checkerboard` at commit defc926). itl4 and
   maxord changed no count of iterations or time points: at the strict settings about one time point
   in five is rejected for its truncation error (`.options acct` on a 106 ns slice at tt: 1441
   accepted, 407 rejected, 7602 iterations, 151 of 163 s in device evaluation). These are ngspice by
