@@ -158,9 +158,10 @@ CQ3 q3 0 20f
 * every edge comes out 2.9 to 3.9% later at tt, and at 1e-5 0.4 to 0.7% earlier (this deck in
 * ngspice by hand at 153297f).
 * At that reltol the sparse solver found no operating point at ss_cold (timestep too small at the
-* first point); KLU with 1000 operating-point iterations finds it at every corner, and at tt gives
-* the same edges to the last printed digit.
-.options klu itl1=1000
+* first point); KLU with 1000 operating-point iterations found it. With the controller's three latch
+* gates it failed again at ss_cold (singular matrix in a Q load's slave latch, which CLK = 0 leaves
+* floating), so every node also gets 1 Tohm to ground; at tt that moves no edge by more than 0.3 ps.
+.options klu itl1=1000 rshunt=1e12
 .save v(vdd) v(clk) v(wl0) v(se) v(lat) v(pchb)
 
 .control

@@ -380,7 +380,11 @@ the commit's tree for the run and not committed in that form.
 | 6d | 6c with the switch at 12/0.13 and the enable at 8/0.13 | be59401 + change, schematic | 1.246 | 0.555 | 0.540 | 9.14 |
 | 6e | 6d and CLMPB from an `inv_2` | be59401 + change, schematic | 1.228 | 0.555 | 0.540 | 9.07 |
 | 6 | 6e as committed | d42b003, extracted | 1.228 | 0.555 | 0.532 | 9.04 |
+| after 6 | three latch gates for the CLK transition range (Controller flow) | f88084b, extracted | 1.261 | 0.555 | 0.532 | 9.17 |
 
+- The last row is no attempt: the controller's fix for a slow CLK edge added 33 nA, and the 9.17 nA
+  a bit leaves 0.33 nA a bit for the replica column against the plan's 0.35, so the replica release
+  must find about 5 nA more (`signoff sim signoff/altsen.toml leakage --corner ff_hot`).
 - Attempt 1. The bench gave 1621 nA a bit, almost all in the restores (recorded in e9e9598,
   schematic), because B was held high in standby and fed the stage-2 mirror backwards through the
   PMOS pair. B is now held low by an NMOS on SEB.
