@@ -141,8 +141,8 @@ def timing_plot(run, out):
         axes.set_ylabel(name.upper(), rotation=0, ha="right", fontsize=7)
         axes.set_yticks([])
         axes.grid(True, axis="x", alpha=0.3)
-    rows[-1].set_xlabel("time (ns): write of word 0 at 54 ns, read of word 63 at 62 ns, reads of word 0 "
-                        "at 70 and 78 ns", fontsize=8)
+    rows[-1].set_xlabel("time (ns): write of word 0 at 54, read of word 63 at 62, of word 0 at 70 and 78",
+                        fontsize=8)
     save(figure, out / "timing.png")
 
 

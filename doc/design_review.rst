@@ -71,9 +71,11 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
    * - R6
      - CI time of the whole-macro transient.
      - medium
-     - Gear, KLU, a 0.2 ns step cap, only the read nodes saved.
-     - Checkerboard wall time at each corner, in the README.
-     - Recorded at every landing; see F5.
+     - Gear, KLU, a 0.2 ns step cap, only the read nodes saved; looser settings read wrong or
+       stopped (design notes, CI time).
+     - Checkerboard wall time at each corner, in the README; each bench's time in the design notes.
+     - Recorded at every landing; see F5. 184.0 CPU-minutes in the CI run of 68e9c2f, over the
+       170 that the next two issues need; listed in ``signoff/pending``.
    * - R7
      - Leakage budget: bench drivers on the macro's supply, longer L leaking more.
      - high
@@ -298,9 +300,10 @@ Figures name their run. "CI run" is the whole ``.ci/run`` in a fresh clone, reco
      - ctrl_flow at both ends of the transition range; the access bench at every corner and at ss,
        1.08 V, 105 C and ff, 1.32 V, -40 C.
      - Closed. Worst setup 0.0715 ns and hold 0.0445 ns over both edges and corners (``signoff
-       sim signoff/altsen.toml ctrl_flow``, commit d93d548; hold was -0.0502 ns at 6ca2e66). Every
-       read right at every corner and both crossings, 0 wrong bits (``signoff sim
-       signoff/altsen.toml access`` and the two crossings, commit f88084b, extracted core).
+       sim signoff/altsen.toml ctrl_flow``, commit d93d548, and the CI run of 68e9c2f; hold was
+       -0.0502 ns at 6ca2e66). Every read right and no write lost at every corner (CI run of
+       68e9c2f) and at both crossings (``signoff sim signoff/altsen.toml access --corner ss_cold
+       --at temp=105`` and ``--corner ff_hot --at temp=-40``, commit defc926), extracted core.
    * - H4
      - The top-level lines (SE, LAT, PCHB, CLMPB, CS, CSB) carry a plain 14 fF where the drawn
        floorplan gives about 81 fF of corner-scaled wire; LAT's lead over WL's fall shrinks to

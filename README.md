@@ -39,63 +39,62 @@ patterns that stay off the transistor benches. The user guide is the datasheet,
 
 ## Results
 
-Figures from the CI run, `.ci/run` in a fresh clone with an empty HOME on 8 cores, 2026-12-25, of
-604bdaa: it took 51 min 29 s of wall time and 287 min 56 s of user plus
-1 min 10 s of system CPU time (`time`), and exited 0. `signoff run signoff/colgroup.toml` and
-`signoff run signoff/altsen.toml` both ended SIGNOFF PASS, and `signoff/pending` holds only the
-replica bitline of a later release. Its parts took: the controller flow 57 s, pytest 38 s (201
-tests), the layout rules 0.2 s, colgroup's sign-off 136 s of benches, 7 s of DRC and 4 s of its
-planted fault, and altsen's 2288 s of benches and 557 s of planted faults. The CPU time is over the
-200 CPU-minutes that a 2-core machine allows; the next issue brings it down. The run before it, of
-9907756, ended SIGNOFF FAIL: the model's new control deck found no operating point at ss_cold
-(design notes, Model), which 604bdaa repaired; every other row gave the same figure in both. The
-whole `.ci/run` ran again in a fresh clone of 462ff3d, whose changes since 604bdaa are documents and
-comments: exit 0, both SIGNOFF PASS, every row's figure the same, in 49 min 40 s of wall time and
-275 min 28 s of user plus 1 min 4 s of system CPU time.
+Figures from the CI run, `.ci/run` in a fresh clone with an empty HOME on 6 of the 8 cores
+(`taskset -c 2-7`), 2026-12-25, of 68e9c2f: it took 36 min 33 s of wall time and 182 min 43 s of user
+plus 1 min 15 s of system CPU time (`time`), and exited 0. `signoff run signoff/colgroup.toml` and
+`signoff run signoff/altsen.toml` both ended SIGNOFF PASS. Its parts took: the controller flow 40 s,
+pytest 30 s (234 tests), the layout rules 0.1 s, colgroup's sign-off 36 s of benches, 5 s of DRC and
+4 s of its planted fault, and altsen's 1850 s of benches and 227 s of planted faults. The 184.0 CPU-minutes are
+under the 200 that a 2-core machine allows in CI's 120 minutes, but over the 170 that leaves room
+for the next two issues, so `signoff/pending` lists them beside the replica bitline of a later
+release (design notes, CI time, with each bench's time). Before this release's changes to the
+benches, the same command in a clean clone of acf9844 took 218.8 CPU-minutes.
 
 "Extracted" is the whole macro on transistors with the drawn column group's extraction and the
 controller's routed netlist, as CI judges it (the sign-off's table says "on the schematic" because
 the array and the write drivers are not drawn). "Schematic" is the access bench with every block from
-its schematic and its wire estimates (`make access-schematic` on d42b003). "Model" is the
+its schematic and its wire estimates (`make access-schematic` on 68e9c2f). "Model" is the
 real-number model in Icarus with that corner's block figures, in the CI run. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), has the plots and the model's parameters.
 
 | Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---|---|---|---|---|---|
-| Read access (at most 3.0 ns; stretch 2.0 ns at tt) | 1.509 | 2.474 | 1.152 | 2.072 | 1.833 | extracted |
-| Read access, schematic with wire estimates | 1.287 | 2.111 | 0.974 | 1.716 | 1.634 | schematic |
-| Read access, model | 1.440 | 2.357 | 1.095 | 1.960 | 1.754 | model |
-| Checkerboard and walking-address words, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Read access (at most 3.0 ns; stretch 2.0 ns at tt) | 1.541 | 2.508 | 1.165 | 2.108 | 1.870 | extracted |
+| Read access, schematic with wire estimates | 1.319 | 2.153 | 0.990 | 1.756 | 1.631 | schematic |
+| Read access, model | 1.443 | 2.363 | 1.094 | 1.964 | 1.758 | model |
+| Checkerboard, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Walking address in the input window, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Read disturb, cells changed (0) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Read SNM at 1.08 V, -40 C / 105 C (at least 100 mV) | 241 / 193 | 264 / 224 | 218 / 162 | 262 / 218 | 221 / 168 | schematic bitcell |
 | Sense step overshoot, up and back down (at most 5%) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Sense offset sigma over cell current, 40 fixed seeds (at most 0.1) | | 0.0936 | | | | extracted |
-| Power, alternating writes and reads (at most 2.0 mW) | 1.550 | | | | | extracted |
-| Standby leakage a bit, worst idle pins (at most 10 nA) | | | 9.04 | | | extracted |
-| Model against transistors on access (at most 10%) | 4.5 | | | | | model, extracted |
+| Power, alternating writes and reads (at most 2.0 mW) | 1.556 | | | | | extracted |
+| Standby leakage a bit, worst idle pins (at most 10 nA) | | | 9.17 | | | extracted |
+| Model against transistors on access (at most 10%) | 3.8 | | | | | model, extracted |
 | Model, inverse checkerboard and March C-, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | model |
 | Controller bench failures, RTL and routed netlist (0) | 0 | | | | | Icarus |
 | Controller reset, outputs unknown (0) | 0 | | | | | Icarus |
 | Controller flow violations (0) | 0 | | | | | OpenROAD |
-| Controller setup / hold slack, worst of slow and fast, inputs held 0.1 ns (at least 0 ns) | 0.0703 / 0.0429 | | | | | OpenSTA, routed |
+| Controller setup / hold slack, worst of slow and fast and of CLK edges of 0.04 and 0.2 ns, inputs held 0.1 ns (at least 0 ns) | 0.0715 / 0.0445 | | | | | OpenSTA, routed |
 
-Access is CLK to the last 50% crossing of Q into one sg13g2_dfrbp_1 D input and 20 fF of wire,
-over eight reads with opposite data back to back; every read was right at every corner. At the
-crossings ss, 1.08 V, 105 C and ff, 1.32 V, -40 C access is 2.504 and 0.974 ns and the first Q
-change comes 2.116 and 0.862 ns after CLK, the worst access and least output hold of all (`signoff
-sim signoff/altsen.toml access --corner ss_cold --at temp=105` and `--corner ff_hot --at temp=-40`,
-commit d42b003, extracted). Standby leakage is taken with the pins in their worst idle state (A = 63,
-D = 15, WE = 1) and splits into the controller 1.228 uA, the bitcells 0.555 uA and the column
-circuits 0.532 uA; that leaves 0.46 nA a bit for the replica column of the second release, which
-the plan puts at 0.35. The controller's flow gave setup slacks of 0.0703 ns (slow) and 0.3338 ns
-(fast) and hold slacks of 0.0429 and 0.0808 ns with the inputs held 0.1 ns after CLK; its bench
-made 1344 reads and 1344 writes in each of four runs. The drawn core measures 134.5 x 32.0 um
-(4307 um2) with 302 fF of wiring (its extraction, design notes, Drawn core). It has zero DRC errors
-and an LVS match, and shows zero violations of the kit rules LU.b and wide-line spacing
-(`layout/rules.py`). The planted faults caught in the last CI run: the layout fault quad_gate_via by LVS, the logic
-fault ctrl_lat_without_clk by controller_bench (5376 failures), the circuit fault
-bitcell_access_length by sense_offset (0.211) and the circuit fault bitcell_pullup_gate by read_snm
-(0 to 29.3 mV).
+Access is CLK's 50% to Q's 50% crossing into one sg13g2_dfrbp_1 D input and 20 fF of wire, worst
+over nine reads: seven words of a walking address written and read back with every input valid only
+from 0.5 ns before to 0.1 ns after CLK and taking the other value outside that window, CLK rising in
+0.04 or 0.2 ns (10 to 90%), and two reads with the inputs held. Every read was right at every corner,
+and no Q crossed 50% where it should hold. At the crossings ss, 1.08 V, 105 C and ff, 1.32 V, -40 C
+access is 2.539 and 1.000 ns and the first Q change comes 2.114 and 0.864 ns after CLK, the worst
+access and least output hold of all (`signoff sim signoff/altsen.toml access --corner ss_cold --at
+temp=105` and `--corner ff_hot --at temp=-40`, commit defc926, extracted). Standby leakage is taken
+with the pins in their worst idle state (A = 63, D = 15, WE = 1) and splits into the controller
+1.261 uA, the bitcells 0.555 uA and the column circuits 0.532 uA. The controller's flow times setup
+and hold at both ends of the CLK transition range: setup slacks of 0.0715 ns (slow) and 0.3376 ns
+(fast) and hold slacks of 0.0445 and 0.0637 ns with the inputs held 0.1 ns after CLK; its bench made
+1344 reads and 1344 writes in each of four runs. The drawn core measures 134.5 x 32.0 um (4307 um2)
+with 302 fF of wiring (its extraction, design notes, Drawn core). It has zero DRC errors and an LVS
+match, and shows zero violations of the kit rules LU.b and wide-line spacing (`layout/rules.py`).
+The planted faults caught in the last CI run: the layout fault quad_gate_via by LVS, the logic fault
+ctrl_lat_without_clk by controller_bench (5376 failures), the circuit fault bitcell_access_length by
+sense_offset (0.211) and the circuit fault bitcell_pullup_gate by read_snm (0 to 29.3 mV).
 
 ![Drawn column group](doc/colgroup_layout.png)
 

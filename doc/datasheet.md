@@ -13,14 +13,14 @@ Every figure below names its source and its run:
 - **Extracted**: the whole macro on transistors in ngspice, with the drawn column group's extracted
   netlist (devices and wiring capacitance), the controller's routed gate netlist on the kit cells'
   transistors with the flow's wire capacitance, and the array, write drivers and levels from their
-  schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 604bdaa
+  schematics with estimated wire. Run: the CI run, `.ci/run` in a fresh clone of 68e9c2f
   (2026-12-25), which runs `signoff run signoff/altsen.toml`; its `spec/values.csv` is the source.
   The crossings ss, 1.08 V, 105 C and ff, 1.32 V, -40 C come from `signoff sim signoff/altsen.toml
-  access --corner ss_cold --at temp=105` and `--corner ff_hot --at temp=-40` at commit d42b003,
-  whose circuits 604bdaa keeps. The sign-off's own table calls these rows "met on the schematic", because the array, the write
+  access --corner ss_cold --at temp=105` and `--corner ff_hot --at temp=-40` at commit defc926,
+  whose access bench and circuits 68e9c2f keeps. The sign-off's own table calls these rows "met on the schematic", because the array, the write
   drivers and the controller's cells are not drawn; the column group in them is its extraction.
 - **Schematic**: the same benches with every block from its schematic and its wire estimates.
-  Run: `make access-schematic` on commit d42b003 (`signoff sim signoff/altsen.toml access
+  Run: `make access-schematic` on commit 68e9c2f (`signoff sim signoff/altsen.toml access
   --schematic`, every corner).
 - **Model**: the real-number SystemVerilog model (`model/altsen_model.sv`) in Icarus, with its
   parameters from block benches at the corner, in the same CI run (bench `model`).
@@ -66,24 +66,30 @@ register and latch at X and finds no output unknown after one CLK-low phase (ctr
 | CLK rise time at the pin, 10 to 90% | 0.04 | 0.2 | ns | the range over which setup and hold are timed (below) |
 | Setup of A, D, WE before CLK rises | 0.5 | | ns | extracted: the access bench writes and reads back seven words with every input valid only from 0.5 ns before to 0.1 ns after CLK's 50% point at the pins and taking the other value outside, CLK rising in 0.04 or 0.2 ns, and every read was right at every corner and both crossings; OpenSTA gives 0.0715 ns of setup slack (slow) and 0.3376 ns (fast) over the CLK range, below; ctrl_sim holds the inputs of its reads and writes in the same window (logic level) |
 | Hold of A, D, WE after CLK rises | 0.1 | | ns | as setup; OpenSTA gives 0.0445 ns of hold slack (slow) and 0.0637 ns (fast) over the CLK range |
-| CLK rise to Q valid (read access) | | 2.504 | ns | extracted, worst of the corners and crossings (ss, 1.08 V, 105 C); per corner below |
-| CLK rise to first Q change (output hold) | 0.862 | | ns | extracted, least of the corners and crossings (ff, 1.32 V, -40 C); per corner below |
+| CLK rise to Q valid (read access) | | 2.539 | ns | extracted, worst of the corners and crossings (ss, 1.08 V, 105 C); per corner below |
+| CLK rise to first Q change (output hold) | 0.864 | | ns | extracted, least of the corners and crossings (ff, 1.32 V, -40 C); per corner below |
 
-Q is loaded in every bench by one sg13g2_dfrbp_1 D input and 20 fF of wire; access is CLK's 50%
-to the last 50% crossing of Q over eight back-to-back reads with opposite data.
+Q is loaded in every bench by one sg13g2_dfrbp_1 D input and 20 fF of wire. Access is CLK's 50% to
+Q's 50% crossing, worst over the access bench's nine reads: seven words written and read back with
+their inputs valid only in the setup and hold window, three of the reads with CLK rising in 0.2 ns,
+and two reads with the inputs held, one of which changes every bit. In a read Q crosses 50% once
+for each bit that changes and never for one that holds, and in a write it never crosses; the bench
+counts any other crossing as a wrong bit.
 
 | Per corner (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss, 1.08 V, 105 C | ff, 1.32 V, -40 C |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| CLK to Q valid, extracted | 1.509 | 2.474 | 1.152 | 2.072 | 1.833 | **2.504** | 0.974 |
-| CLK to first Q change, extracted | 1.308 | 2.060 | 1.009 | 1.688 | 1.616 | 2.116 | **0.862** |
+| CLK to Q valid, extracted | 1.541 | 2.508 | 1.165 | 2.108 | 1.870 | **2.539** | 1.000 |
+| CLK to first Q change, extracted | 1.315 | 2.048 | 1.010 | 1.687 | 1.611 | 2.114 | **0.864** |
 
 The five corners are the CI run's; the two crossings are the runs named at the top of this guide.
 The output hold is read from the same runs by `python3 doc/datasheet_plots.py` (its `--crossing`
 option for the crossings).
 
-![Write of word 20, write of word 21, read of word 20 at tt](img/timing.png)
+![Write of word 0, read of word 63, two reads of word 0 at tt](img/timing.png)
 
-The diagram is the access bench at tt (extracted, CI run): two writes, then a read. At the rising
+The diagram is the access bench at tt (extracted, CI run): a write of word 0 with a 0.2 ns CLK edge,
+a read of word 63 (WL0 stays low), a read of word 0 in the window and one with the inputs held.
+At the rising
 edge the latches close and PCHB rises, then the selected wordline and SE (read) or WD/WDB (write),
 then LAT, which passes the restore's decision to Q. At the falling edge LAT falls first and Q is
 held, then the wordline, SE and WD fall, and only then does PCHB fall and the latches open.
@@ -94,16 +100,17 @@ Every row of the specification at every corner where it applies. Bold is the wor
 
 | Row (limit) | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---:|---:|---:|---:|---:|---|
-| Read access, CLK to Q (at most 3.0 ns) | 1.509 | **2.474** | 1.152 | 2.072 | 1.833 | extracted (2.504 at ss, 1.08 V, 105 C) |
-| Read access at tt, stretch (at most 2.0 ns) | 1.509 | | | | | extracted |
-| Checkerboard and walking-address words, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Read access, CLK to Q (at most 3.0 ns) | 1.541 | **2.508** | 1.165 | 2.108 | 1.870 | extracted (2.539 at ss, 1.08 V, 105 C) |
+| Read access at tt, stretch (at most 2.0 ns) | 1.541 | | | | | extracted |
+| Checkerboard, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Walking-address words in the input window, wrong bits (access bench) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Read disturb, cells changed after all reads (0) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Sense offset sigma over cell current, 40 fixed seeds, untrimmed (at most 0.1) | | 0.0936 | | | | extracted |
 | Read SNM at 1.08 V, -40 C / 105 C (at least 100 mV) | 241.1 / 192.6 | 263.8 / 224.3 | 217.7 / **161.8** | 261.8 / 217.9 | 221.3 / 168.4 | schematic (the bitcell is not drawn) |
 | Sense step overshoot, up and back (at most 5%) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Power, alternating writes and reads at 125 MHz (at most 2.0 mW) | 1.550 | | | | | extracted |
-| Standby leakage a bit, CLK low, worst idle pins (at most 10 nA) | | | 9.04 | | | extracted |
-| Model against transistors on read access (at most 10%) | 4.5 | | | | | model and extracted |
+| Power, alternating writes and reads at 125 MHz (at most 2.0 mW) | 1.556 | | | | | extracted |
+| Standby leakage a bit, CLK low, worst idle pins (at most 10 nA) | | | 9.17 | | | extracted |
+| Model against transistors on read access (at most 10%) | 3.8 | | | | | model and extracted |
 | Model, inverse checkerboard and March C- with a 3-sigma offset against every read, wrong bits (0) | 0 | 0 | 0 | 0 | 0 | model |
 
 The controller's figures come from the CI run's command benches:
@@ -131,9 +138,9 @@ rising in 0.04 or 0.2 ns, and read right at every corner and both crossings.
 
 | Read access (ns) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---:|---:|---:|---:|---:|
-| Schematic (`make access-schematic`, commit d42b003) | 1.287 | 2.111 | 0.974 | 1.716 | 1.634 |
-| Extracted (CI run) | 1.509 | **2.474** | 1.152 | 2.072 | 1.833 |
-| Model (CI run, bench `model`) | 1.440 | 2.357 | 1.095 | 1.960 | 1.754 |
+| Schematic (`make access-schematic`, commit 68e9c2f) | 1.319 | 2.153 | 0.990 | 1.756 | 1.631 |
+| Extracted (CI run) | 1.541 | **2.508** | 1.165 | 2.108 | 1.870 |
+| Model (CI run, bench `model`) | 1.443 | 2.363 | 1.094 | 1.964 | 1.758 |
 
 The drawn core's wiring (302 fF in the column group's extraction, design notes, Drawn core) costs
 0.18 to 0.36 ns over the schematic. Every
@@ -167,18 +174,19 @@ takes its transresistance and time constant from the read of 0.
 
 Standby is CLK held low with the last read's state. While CLK is low the input latches follow A, D
 and WE into the controller's decoders, so its leakage depends on the pins: over all 2048 idle pin
-states at ff_hot the controller draws 1150 nA with every pin low up to 1246 nA with every pin high
-(design notes, Whole macro, attempt 5). The figures here are in that worst state, A = 63, D = 15 and
+states at ff_hot the controller drew 1150 nA with every pin low up to 1246 nA with every pin high
+(design notes, Whole macro, attempt 5), and the latch gates that hold the input window over the CLK
+transition range add about 33 nA in both states. The figures here are in that worst state, A = 63, D = 15 and
 WE = 1; hold the pins low in standby to save about 0.37 nA a bit. At ff_hot (1.32 V, 105 C) the
 leakage bench takes the mean supply current over the last 20 ns of a 1 us low phase (extracted,
 CI run):
 
 | Part | Current (uA) |
 |---|---:|
-| Controller (routed netlist, 94 cells) | 1.228 |
+| Controller (routed netlist, 97 cells) | 1.261 |
 | Bitcells (256) | 0.555 |
 | Column circuits (precharge, mux, sense amplifier, restore, write drivers; with the cells' bitline leakage) | 0.532 |
-| Whole macro, per bit | 9.04 nA |
+| Whole macro, per bit | 9.17 nA |
 
 ## Real-number model
 
@@ -191,23 +199,29 @@ Parameters per corner (CI run, bench `model`; each from its block bench at that 
 
 | Parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---:|---:|---:|---:|---:|
-| CLK to WL, t_clk_wl (ns) | 0.366 | 0.587 | 0.258 | 0.440 | 0.477 |
-| CLK to SE, t_clk_se (ns) | 0.473 | 0.742 | 0.346 | 0.568 | 0.611 |
-| CLK to LAT, t_clk_lat (ns) | 0.963 | 1.387 | 0.771 | 1.239 | 1.144 |
-| CLK fall to LAT fall, t_clk_lat_fall (ns) | 0.112 | 0.176 | 0.082 | 0.141 | 0.140 |
-| CLK fall to WL fall, t_clk_wl_fall (ns) | 0.328 | 0.531 | 0.235 | 0.414 | 0.419 |
-| CLK fall to PCHB fall, t_clk_pchb_fall (ns) | 0.895 | 1.316 | 0.712 | 1.165 | 1.062 |
+| CLK to WL, t_clk_wl (ns) | 0.369 | 0.592 | 0.259 | 0.444 | 0.482 |
+| CLK to SE, t_clk_se (ns) | 0.476 | 0.747 | 0.347 | 0.572 | 0.615 |
+| CLK to LAT, t_clk_lat (ns) | 0.973 | 1.405 | 0.777 | 1.250 | 1.157 |
+| CLK fall to LAT fall, t_clk_lat_fall (ns) | 0.115 | 0.181 | 0.084 | 0.146 | 0.143 |
+| CLK fall to WL fall, t_clk_wl_fall (ns) | 0.329 | 0.531 | 0.236 | 0.415 | 0.419 |
+| CLK fall to PCHB fall, t_clk_pchb_fall (ns) | 0.907 | 1.341 | 0.717 | 1.177 | 1.080 |
 | Cell read current, i_cell (uA) | 60.1 | 33.1 | 84.0 | 36.0 | 49.3 |
-| Transresistance, r_t (ohm) | 556 | 906 | 396 | 637 | 802 |
-| Time constant, tau (ns) | 0.655 | 1.281 | 0.409 | 0.675 | 1.191 |
+| Transresistance, r_t (ohm) | 556 | 906 | 396 | 636 | 802 |
+| Time constant, tau (ns) | 0.654 | 1.281 | 0.407 | 0.674 | 1.190 |
 | Offset sigma over i_cell, offset_sigma | 0.0985 | 0.0938 | 0.1311 | 0.1585 | 0.0752 |
-| Integral that the restore needs, w_need (V ns) | 0.00583 | 0.00765 | 0.00580 | 0.00645 | 0.00567 |
-| LAT to Q rising / falling, t_lat_q (ns) | 0.244 / 0.194 | 0.408 / 0.318 | 0.168 / 0.141 | 0.311 / 0.260 | 0.312 / 0.244 |
-| Decision to Q rising / falling, t_out (ns) | 0.244 / 0.423 | 0.408 / 0.712 | 0.168 / 0.303 | 0.311 / 0.666 | 0.312 / 0.507 |
-| Model access, nominal cell (ns) | 1.440 | 2.357 | 1.095 | 1.960 | 1.754 |
-| Model access, offset of 3 sigma against every read (ns) | 1.562 | 2.542 | 1.252 | 2.309 | 1.850 |
-| Transistor access, extracted (ns) | 1.508 | 2.474 | 1.152 | 2.072 | 1.833 |
+| Integral that the restore needs, w_need (V ns) | 0.00581 | 0.00763 | 0.00580 | 0.00644 | 0.00565 |
+| LAT to Q rising / falling, t_lat_q (ns) | 0.245 / 0.195 | 0.410 / 0.319 | 0.168 / 0.142 | 0.313 / 0.262 | 0.314 / 0.246 |
+| Decision to Q rising / falling, t_out (ns) | 0.245 / 0.424 | 0.410 / 0.714 | 0.168 / 0.302 | 0.313 / 0.667 | 0.314 / 0.508 |
+| Model access, nominal cell (ns) | 1.443 | 2.363 | 1.094 | 1.964 | 1.758 |
+| Model access, offset of 3 sigma against every read (ns) | 1.564 | 2.548 | 1.251 | 2.312 | 1.853 |
+| Transistor access, extracted (ns) | 1.499 (its own deck) / 1.541 | 2.508 | 1.165 | 2.108 | 1.870 |
 | Model inverse checkerboard and March C-, 3-sigma offset, wrong bits | 0 | 0 | 0 | 0 | 0 |
+
+The model's agreement row compares its nominal access at tt with its own transistor run of two
+words of row 5 written and read six times with the inputs held and CLK rising in 0.04 ns
+(`model/decks/access.sp`): 1.443 against 1.499 ns, 3.8%. The access bench's 1.541 ns at tt comes
+from a read with CLK rising in 0.2 ns and its inputs in the window, which the model does not
+describe.
 
 ## Layout
 
@@ -222,5 +236,5 @@ controller are not drawn in this release; the controller's routed layout exists 
 ## Plots
 
 The PNG files in `doc/img/` are written by `doc/datasheet_plots.py` (`make datasheet`) from the CI
-run's `build/signoff/altsen` (the CI run of 604bdaa) and from `build/signoff/access-schematic`
-(`make access-schematic` at d42b003).
+run's `build/signoff/altsen` (the CI run of 68e9c2f) and from `build/signoff/access-schematic`
+(`make access-schematic` at 68e9c2f).

@@ -359,6 +359,21 @@ in a write listed after the first read (the design review, Review of the checks 
 state, H5). The walking address was the checkerboard's tail before, and the replay test of the
 decoder faults now replays the access bench.
 
+| Access bench, extracted core | tt | ss_cold | ff_hot | sf_hot | fs_cold | ss, 1.08 V, 105 C | ff, 1.32 V, -40 C |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| Access (ns), old deck (CI run of acf9844) | 1.509 | 2.474 | 1.152 | 2.072 | 1.833 | 2.504 | 0.974 |
+| Access (ns), this deck | 1.541 | 2.508 | 1.165 | 2.108 | 1.870 | 2.539 | 1.000 |
+| Earliest Q change after CLK (ns) | 1.315 | 2.048 | 1.010 | 1.687 | 1.611 | 2.114 | 0.864 |
+| Unselected CSB past VDD - 0.3 V before WL rises (ns) | 0.387 | 0.364 | 0.384 | 0.363 | 0.378 | 0.352 | 0.410 |
+| Wrong bits, 9 reads and 7 writes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The corners are the CI run of 68e9c2f and the crossings `signoff sim signoff/altsen.toml access
+--corner ss_cold --at temp=105` and `--corner ff_hot --at temp=-40` at commit defc926 (the same
+access deck and circuits). Access is worst in a windowed read at every corner, of word 2 or of word
+32, both with the slow CLK edge. The column margin is now set by the window: the address arrives
+0.5 ns before CLK, and the old column must close before the wordline opens, against about 2.5 to
+3.3 ns when the address came at the falling edge.
+
 Standby leakage at ff_hot missed its 10 nA a bit four times (the design review, Review of the first
 cut, F2), and then had to make room for the replica column of the second release, which adds about
 0.35 nA a bit (90 nA) and must stay at or under 9.5 (the architecture, Second release: replica-timed
@@ -466,20 +481,20 @@ Each block's shortest bench ran once outside CI at the crossings. The sa_step, c
 figures were recorded in d2990ec, on the schematic, by `signoff sim` or the same decks in ngspice
 with the kit's corner section, and every sa_step came back to within 0.01%. Access and output hold
 (the earliest Q change after CLK) are `signoff sim signoff/altsen.toml access --corner ss_cold --at
-temp=105` and `--corner ff_hot --at temp=-40` at commit f88084b, extracted core, read by `python3
+temp=105` and `--corner ff_hot --at temp=-40` at commit defc926, extracted core, read by `python3
 doc/datasheet_plots.py --crossing RUN`; every read was right in both, with the windowed walking
-address and the slow CLK edges (Whole macro). At d42b003, before them, the two gave 2.504 and
-0.974 ns of access and 2.116 and 0.862 ns of output hold.
+address and the slow CLK edges (Whole macro), and no Q crossed where it should hold. At d42b003,
+before them, the two gave 2.504 and 0.974 ns of access and 2.116 and 0.862 ns of output hold.
 
 | Crossing | sa_step overshoot | csa_op C(SO)/gm(M3), loop gain | Read SNM | Access | Output hold |
 |---|---|---|---|---|---|
-| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | 2.530 ns, the worst | 2.114 ns |
+| ss, 1.08 V, 105 C | 0% | 0.44 ns, 0.90 | in the read_snm row | 2.539 ns, the worst | 2.114 ns |
 | ff, 1.08 V, 105 C | 0% | 0.31 ns, 0.89 | in the read_snm row | | |
-| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 0.996 ns | 0.864 ns, the least |
+| ff, 1.32 V, -40 C | 0% | 0.19 ns, 0.88 | 272 mV | 1.000 ns | 0.864 ns, the least |
 | ff with wcs passives | 0% | | | | |
 | ss with bcs passives | 0% | | | | |
 
-The same command at ss_cold gives 2.5005 ns and 2.044 ns (commit f88084b, extracted core). Before
+The CI run of 68e9c2f gives 2.508 ns and 2.048 ns at ss_cold (extracted core). Before
 the crossings were quoted (the design review, Review of the first release, G5), the datasheet gave
 ss_cold's access and ff_hot's output hold as the worst.
 
@@ -487,13 +502,33 @@ ss_cold's access and ff_hot's output hold as the worst.
 
 CI must finish on a machine with 2 cores within 120 minutes, so the whole `.ci/run` must stay under
 200 CPU-minutes, and at or under 170 to leave room for the offset row at the slow corner's hot end
-and the replica bench. Each row below is one clean-clone run of `.ci/run` with an empty HOME on this
-8-core machine, timed by `time`; a bench's figure is the sum of its runs' wall times, each run one
-ngspice process on one core, taken from the run folders. With every core busy those overstate CPU
-time by about 15%, since the sum over all runs (252 minutes before) exceeds `time`'s user plus
-system figure (218.8 minutes).
+and the replica bench. Before is `.ci/run` in a clean clone of acf9844 with an empty HOME on all 8
+cores: 44 min 27 s of wall time and 217 min 25 s of user plus 1 min 24 s of system time (`time`),
+218.8 CPU-minutes. After is the same in a clean clone of 68e9c2f under `taskset -c 2-7`: 36 min 33 s
+of wall time and 182 min 43 s of user plus 1 min 15 s of system time, 184.0 CPU-minutes, both
+configurations SIGNOFF PASS. A bench's figure is the sum of its runs' wall times, each run one
+ngspice process on one core, read from the run folders' file times. They overstate CPU time where
+the cores were shared: before, other simulations ran beside CI for part of the run, and the sum over
+all runs (250 minutes) exceeds `time`'s figure. The snm runs take under a second each.
 
-CPU_TABLE_HERE
+| Bench (s, before / after) | tt | ss_cold | ff_hot | sf_hot | fs_cold | Sum |
+|---|---:|---:|---:|---:|---:|---:|
+| checkerboard | 1920 / 1352 | 1912 / 1436 | 1827 / 1323 | 1806 / 1351 | 1865 / 1346 | 9330 / 6808 |
+| access | 196 / 243 | 223 / 251 | 192 / 224 | 185 / 237 | 195 / 238 | 991 / 1193 |
+| model | 527 / 396 | 496 / 367 | 293 / 229 | 333 / 221 | 340 / 260 | 1989 / 1473 |
+| sa_offset (40 seeds) |  | 827 / 462 |  |  |  | 827 / 462 |
+| sa_step | 45 / 15 | 109 / 40 | 40 / 15 | 46 / 13 | 52 / 14 | 292 / 97 |
+| sa_step (colgroup) | 44 / 14 | 89 / 34 | 43 / 14 | 41 / 13 | 45 / 15 | 262 / 90 |
+| power | 172 / 156 |  |  |  |  | 172 / 156 |
+| leakage |  |  | 107 / 93 |  |  | 107 / 93 |
+| ctrl_flow (no corner) | 80 / 47 |  |  |  |  | 80 / 47 |
+| ctrl_sim (no corner) | 10 / 6 |  |  |  |  | 10 / 6 |
+| snm (10 runs) | | | | | | 10 / 0 |
+| fault bitcell_access_length | | | | | | 859 / 448 |
+| fault bitcell_pullup_gate | | | | | | 5 / 5 |
+| fault ctrl_lat_without_clk | | | | | | 57 / 52 |
+| fault quad_gate_via | | | | | | 4 / 3 |
+| All benches and faults | | | | | | 14995 / 10933 |
 
 The plan of the benches:
 
@@ -512,7 +547,23 @@ The plan of the benches:
 
 Every bit still read right and no row failed. The rows before and after:
 
-ROWS_TABLE_HERE
+| Row | Where | Before (acf9844) | After (68e9c2f) | Why it moved |
+|---|---|---:|---:|---|
+| read_access (ns) | tt / ss_cold / ff_hot / sf_hot / fs_cold | 1.5085 / 2.4744 / 1.1518 / 2.0716 / 1.8331 | 1.5407 / 2.5082 / 1.1651 / 2.1084 / 1.8699 | the windowed reads with CLK rising in 0.2 ns and CLK's added load |
+| checkerboard, read_disturb (bits) | every corner | 0 | 0 | |
+| sense_offset | ss_cold, 40 seeds | 0.09358 | 0.09358 | |
+| read_snm (mV) | worst, ff_hot at 105 C | 161.79 | 161.79 | |
+| sense_stability (%) | every corner, both configurations | 0 | 0 | |
+| power (mW) | tt | 1.5504 | 1.5554 | CLK's added load |
+| standby_leakage (nA a bit) | ff_hot | 9.0435 | 9.1737 | the three latch gates |
+| model_agreement (%) | tt | 4.541 | 3.755 | the model's own eight-cycle deck with CLK rising in 0.04 ns |
+| model_patterns (bits) | every corner | 0 | 0 | |
+| controller_bench, controller_reset, controller_routed | | 0 | 0 | |
+| controller_setup / controller_hold (ns) | | 0.0703 / 0.0429 | 0.0715 / 0.0445 | both ends of the CLK range, the split latch gate |
+
+No row moved through the new solver settings alone: sa_offset gave the same 40 samples to the last
+printed digit, sa_step at ss_cold the same step to 0.001 mV and the same overshoot, and the model's sense deck
+its figures within 0.7% at tt (`signoff sim` and ngspice by hand on the same decks at f88084b).
 
 ### Failures
 
@@ -577,3 +628,11 @@ review table (Altsen design review) gives each its run.
 - G3, the model's control edges from the controller's own bench: Model.
 - G5, the crossings quoted: Crossings.
 - G6, these notes: each figure names its command and commit, and the run logs went in 116545c.
+
+## Repairs for the review of the checks in their hardest state
+
+- H3, the input window over the CLK transition range: Controller flow (the slacks at both ends and
+  the latch gates' failure) and Whole macro (the access bench's windowed writes and reads).
+- H5, every Q edge counted: Whole macro, the access bench's count of Q crossings.
+- H1, H2, H4 and H6 belong to the next issues. The CI time that makes room for them is CI time,
+  above, where the target of 170 CPU-minutes is still missed.
