@@ -50,8 +50,8 @@ alter gstep gain = icell
 * that latched does not come back, so a return beyond 2% of the step, a step under 1 mV or a failed
 * measure prints 100 or more, never a small value. A loop with gain just over one holds only a small
 * state at zero input (M3/M4 at 8 um came back within 4.9% of a 190 mV step), hence 2% and not 10%.
-* 2) the step, with a 20 ps step cap: the default cap of 5 ps took 2.5 times as long and moved no
-* printed figure past its third digit
+* 2) the step, with a 20 ps step cap: at ss_cold the default cap of 5 ps took 2.5 times as long and
+* gave the same step and overshoot to three digits
 tran 5p 26n 0 20p
 let vd = v(xg.so) - v(xg.sob)
 let d0 = -1e3

@@ -28,28 +28,20 @@ def test_checkerboard_bits():
     assert make_decks.word_cells(6) == [(1, 2), (1, 6), (1, 10), (1, 14)]
 
 
-def test_level_at(tmp_path):
-    """The PWL of an address bit holds each cycle's value at that cycle's rising edge."""
-    cycles = [("w", 1, 0), ("r", 2, 0), ("r", 3, 0)]
-    stim = make_decks.Stimulus(cycles)
-    a0 = stim.waves()["A0"]
-
-    def level(t):
-        value = a0[0][1]
-        for when, new in a0:
-            if when <= t:
-                value = new
-        return value
-
-    assert [level(make_decks.rise(k)) for k in range(3)] == [1, 0, 1]
-
-
 def pwl_level(points, t):
     value = points[0][1]
     for when, new in points:
         if when <= t:
             value = new
     return value
+
+
+def test_level_at(tmp_path):
+    """The PWL of an address bit holds each cycle's value at that cycle's rising edge."""
+    cycles = [("w", 1, 0), ("r", 2, 0), ("r", 3, 0)]
+    stim = make_decks.Stimulus(cycles)
+    a0 = stim.waves()["A0"]
+    assert [pwl_level(a0, make_decks.rise(k)) for k in range(3)] == [1, 0, 1]
 
 
 @pytest.mark.parametrize("kind,slow", [("r", False), ("w", False), ("r", True), ("w", True)])

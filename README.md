@@ -107,8 +107,9 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OP
 everything that failed is on the pending list, `signoff/pending`.
 
 Run the macro at the typical corner. It builds the controller through the flow and the drawn core,
-writes two words, reads them eight times and prints the access time, the wrong bits read and the
-timing chain's margins (5 min 13 s and 1.509 ns, extracted, in a fresh clone of 604bdaa):
+writes seven words and reads them back inside the input window, and prints the access time, the
+wrong bits read and the timing chain's margins (4 min 54 s and 1.541 ns, extracted, in a fresh
+clone of 152eee3 on one core):
 
     make typical
 

@@ -337,8 +337,8 @@ the model's shortfall against it is that much larger than against the transistor
 
 `benches/make_decks.py` writes the access, checkerboard, power and leakage decks. They use a 0.2 ns
 step cap, reltol of 1e-3 and KLU, because the first runs were too slow for the checkerboard in CI.
-The checkerboard counts wrong bits and changed cells rather than a time, so it takes its own looser
-settings (CI time, below).
+The checkerboard keeps them too: looser settings read wrong bits or stopped at some corner (CI time,
+below).
 
 The access bench proves the input window on transistors. It writes the walking address (words 1,
 2, 4, 8, 16, 32 and 0, each with its own data) with the inputs valid only from 0.5 ns before CLK's
