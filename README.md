@@ -109,7 +109,7 @@ everything that failed is on the pending list, `signoff/pending`.
 Run the macro at the typical corner. It builds the controller through the flow and the drawn core,
 writes seven words and reads them back inside the input window, and prints the access time, the
 wrong bits read and the timing chain's margins (4 min 54 s and 1.541 ns, extracted, in a fresh
-clone of 152eee3 on one core):
+clone of 68e9c2f on one core):
 
     make typical
 
