@@ -47,8 +47,11 @@ pytest 30 s (234 tests), the layout rules 0.1 s, colgroup's sign-off 36 s of ben
 4 s of its planted fault, and altsen's 1850 s of benches and 227 s of planted faults. The 184.0 CPU-minutes are
 under the 200 that a 2-core machine allows in CI's 120 minutes, but over the 170 that leaves room
 for the next two issues, so `signoff/pending` lists them beside the replica bitline of a later
-release (design notes, CI time, with each bench's time). Before this release's changes to the
-benches, the same command in a clean clone of acf9844 took 218.8 CPU-minutes.
+release (design notes, CI time, with each bench's time). Under `taskset -c 0,1`, as on a 2-core
+machine, the same clone took 109 min 22 s of wall time, inside CI's 120 minutes, but 203 min 9 s of
+user plus 1 min 29 s of system time, 204.6 CPU-minutes, over the 200; both configurations ended
+SIGNOFF PASS there too. Before this release's changes to the benches, the same command in a clean
+clone of acf9844 took 218.8 CPU-minutes on 8 cores.
 
 "Extracted" is the whole macro on transistors with the drawn column group's extraction and the
 controller's routed netlist, as CI judges it (the sign-off's table says "on the schematic" because

@@ -506,7 +506,10 @@ and the replica bench. Before is `.ci/run` in a clean clone of acf9844 with an e
 cores: 44 min 27 s of wall time and 217 min 25 s of user plus 1 min 24 s of system time (`time`),
 218.8 CPU-minutes. After is the same in a clean clone of 68e9c2f under `taskset -c 2-7`: 36 min 33 s
 of wall time and 182 min 43 s of user plus 1 min 15 s of system time, 184.0 CPU-minutes, both
-configurations SIGNOFF PASS. A bench's figure is the sum of its runs' wall times, each run one
+configurations SIGNOFF PASS. Under `taskset -c 0,1` the same clone took 109 min 22 s of wall time
+and 203 min 9 s of user plus 1 min 29 s of system time, 204.6 CPU-minutes, also SIGNOFF PASS: two
+cores finish inside CI's 120 minutes, but the CPU time is over the 200 that the workplace allows.
+A bench's figure is the sum of its runs' wall times, each run one
 ngspice process on one core, read from the run folders' file times. They overstate CPU time where
 the cores were shared: before, other simulations ran beside CI for part of the run, and the sum over
 all runs (250 minutes) exceeds `time`'s figure. The snm runs take under a second each.
