@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from test_checkerboard_replay import level_at
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("make_decks", ROOT / "benches" / "make_decks.py")
 make_decks = importlib.util.module_from_spec(spec)
@@ -28,20 +30,12 @@ def test_checkerboard_bits():
     assert make_decks.word_cells(6) == [(1, 2), (1, 6), (1, 10), (1, 14)]
 
 
-def pwl_level(points, t):
-    value = points[0][1]
-    for when, new in points:
-        if when <= t:
-            value = new
-    return value
-
-
 def test_level_at(tmp_path):
     """The PWL of an address bit holds each cycle's value at that cycle's rising edge."""
     cycles = [("w", 1, 0), ("r", 2, 0), ("r", 3, 0)]
     stim = make_decks.Stimulus(cycles)
     a0 = stim.waves()["A0"]
-    assert [pwl_level(a0, make_decks.rise(k)) for k in range(3)] == [1, 0, 1]
+    assert [level_at(a0, make_decks.rise(k)) for k in range(3)] == [1, 0, 1]
 
 
 @pytest.mark.parametrize("kind,slow", [("r", False), ("w", False), ("r", True), ("w", True)])
@@ -52,7 +46,7 @@ def test_windowed_inputs_move_at_the_window(kind, slow):
     waves = stim.waves()
     ramp = make_decks.SLOW_RAMP if slow else make_decks.SHARP_RAMP
     edge = make_decks.rise(0) + ramp / 2
-    inside = {name: pwl_level(points, edge) for name, points in waves.items()}
+    inside = {name: level_at(points, edge) for name, points in waves.items()}
     assert [inside["A%d" % i] for i in range(6)] == [0, 0, 1, 0, 1, 0]
     assert inside["WE"] == int(kind == "w")
     for name, points in waves.items():
@@ -61,8 +55,8 @@ def test_windowed_inputs_move_at_the_window(kind, slow):
         stop = edge + make_decks.HOLD - make_decks.EDGE / 2
         assert any(abs(t - start) < 1e-9 for t in changes), name
         assert any(abs(t - stop) < 1e-9 for t in changes), name
-        assert pwl_level(points, stop + 1.0) == 1 - inside[name], name
-        assert pwl_level(points, start - 1.0) == 1 - inside[name], name
+        assert level_at(points, stop + 1.0) == 1 - inside[name], name
+        assert level_at(points, start - 1.0) == 1 - inside[name], name
 
 
 def test_windowed_cycles_need_direct_drive():
